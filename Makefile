@@ -1,0 +1,24 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS := ngspice tclsh $(SIGNOFF)
+
+.PHONY: all test tools table clean
+
+all: tools
+	$(SIGNOFF) sim signoff/dentil.toml function --corner tt_1v80_27C --samples 0
+
+test: tools
+	tclsh tests/all.tcl
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "missing PDK: set PDK_ROOT to the folder holding sky130A" >&2; exit 1; }
+
+# regenerates trim/table.tcl from the whole IP at tt (about 7 minutes)
+table: tools
+	tclsh trim/make_table.tcl
+
+clean:
+	rm -rf build spec

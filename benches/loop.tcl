@@ -1,0 +1,150 @@
+set library [file join [file dirname [file normalize [info script]]] lib]
+source [file join $library spice.tcl]
+source [file join $library measure.tcl]
+source [file join $library dentil.tcl]
+
+set vdd [dentil::corner_vdd]
+set temp [spice::env SIGNOFF_TEMP]
+set directory [spice::env SIGNOFF_DIR]
+
+# the core is opened at VGP, between the sbs cascode drain (vgp_scm) and the
+# PMOS reference with every gate on it (vgp)
+set top {
+xscm 0 vgp_scm gmi gwi gsb vcs dentil_scm
+vprobe vgp_scm vgp dc 0 ac 1
+iprobe 0 vgp dc 0 ac 0
+xmirror vddip 0 vgp vcp gmi gwi gsb vcs dentil_mirror
+xstartup vddip 0 en gmi vgp vcp vgn stu dentil_startup
+xtrim vddip 0 vgp vcp trim0 trim1 trim2 trim3 trim4 vgn vcn dentil_trim
+xbank 0 vgn vcn s0 s1 s2 s3 s4 s5 s6 s7 dentil_bank
+}
+set instances {xscm dentil_scm xmirror dentil_mirror xstartup dentil_startup xtrim dentil_trim xbank dentil_bank}
+
+# nodes of the deck: top-level lines and the inner nodes of each leaf
+proc leaf_nodes {netlist cell} {
+    set ports {}
+    set nodes {}
+    set inside 0
+    foreach line [split [spice::read_file $netlist] "\n"] {
+        set tokens [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $tokens] == 0 || [string index [lindex $tokens 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $tokens 0] eq ".subckt" && [lindex $tokens 1] eq $cell} {
+            set ports [lrange $tokens 2 end]
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $tokens 0] eq ".ends"} {
+            return [lsort -unique $nodes]
+        }
+        switch -glob -- [lindex $tokens 0] {
+            x* { set terminals [lrange $tokens 1 4] }
+            c* - r* { set terminals [lrange $tokens 1 2] }
+            default { error "$netlist: cannot read the nodes of \"$line\" in $cell" }
+        }
+        foreach node $terminals {
+            if {$node ni $ports && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    error "$netlist has no subcircuit $cell"
+}
+
+proc deck_nodes {top instances} {
+    set nodes {}
+    foreach line [split $top "\n"] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} continue
+        foreach node [lrange $tokens 1 end-1] {
+            if {$node ne "0" && ![regexp {^(dc|ac)$} $node] && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    set netlist [spice::env SIGNOFF_NETLIST]
+    dict for {instance cell} $instances {
+        foreach node [leaf_nodes $netlist $cell] {
+            lappend nodes $instance.$node
+        }
+    }
+    return [lsearch -all -inline -not -regexp $nodes {^[0-9.]+$}]
+}
+
+proc deck {title body control} {
+    global temp vdd
+    set root [dentil::root]
+    set lines [list "* $title" [spice::header $temp]]
+    lappend lines \
+        ".include [spice::env SIGNOFF_NETLIST]" \
+        ".include [spice::env PDK_ROOT]/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+        ".include $root/benches/columns.spice" \
+        ".option num_threads=1 method=gear" "" \
+        "vsupply vdd 0 pwl(0 0 10u $vdd)" "vip vdd vddip 0" \
+        {*}[dentil::controls 16] $body
+    for {set sink 0} {$sink < 8} {incr sink} {
+        lappend lines "xcol$sink s$sink vdd g$sink column"
+    }
+    lappend lines "" ".control" {*}$control ".endc" ".end" ""
+    return [join $lines "\n"]
+}
+
+set nodes [deck_nodes $top $instances]
+
+# transient start; the state at 150 us becomes the AC run's nodeset
+set control [list "tran 0.2u 150u" "let last = length(time) - 1" \
+    "let state = vector([expr {[llength $nodes] + 1}])"]
+set index 0
+foreach node $nodes {
+    lappend control "let state\[$index\] = v($node)\[last\]"
+    incr index
+}
+lappend control "let state\[$index\] = i(vprobe)\[last\]" {*}[spice::detach state] "wrdata state.dat state"
+spice::run start [deck "loop: transient start" $top $control] -expect state.dat
+set state [measure::column [measure::read_columns [file join $directory state.dat] 2] 1]
+if {[llength $state] != [llength $nodes] + 1} {
+    error "start: [llength $state] values for [llength $nodes] nodes and the probe"
+}
+set transient_ua [expr {abs([lindex $state end]) * 1e6}]
+
+set nodeset {}
+foreach node $nodes value [lrange $state 0 end-1] {
+    lappend nodeset ".nodeset v($node)=$value"
+}
+
+# operating point, then the voltage run and the current run of the probe
+set control [list "op" "let core = vector(1)" "let core\[0\] = i(vprobe)" {*}[spice::detach core] \
+    "wrdata op.dat core" "setplot \$run" "ac dec 20 1 1g" "wrdata voltage.dat v(vgp) i(vprobe)" \
+    "alter vprobe acmag = 0" "alter iprobe acmag = 1" \
+    "ac dec 20 1 1g" "wrdata current.dat v(vgp) i(vprobe)"]
+set text [deck "loop: Tian probe at VGP" "$top\n[join $nodeset \n]" $control]
+set text [string map [list "vsupply vdd 0 pwl(0 0 10u $vdd)" "vsupply vdd 0 $vdd"] $text]
+spice::run ac $text -expect op.dat voltage.dat current.dat
+
+set ac_ua [expr {abs([lindex [measure::column [measure::read_columns [file join $directory op.dat] 2] 1] 0]) * 1e6}]
+if {[measure::differ_pct $ac_ua $transient_ua] > 2.0} {
+    error "the AC operating point carries $ac_ua uA in the core, the transient $transient_ua uA"
+}
+
+set voltage [measure::read_columns [file join $directory voltage.dat] 6]
+set current [measure::read_columns [file join $directory current.dat] 6]
+if {[llength $voltage] != [llength $current]} {
+    error "the two probe runs differ in length"
+}
+set re {}
+set im {}
+foreach row1 $voltage row2 $current {
+    if {[lindex $row1 0] != [lindex $row2 0]} {
+        error "the two probe runs differ in frequency"
+    }
+    lassign [measure::tian [lrange $row1 1 2] [lrange $row1 4 5] [lrange $row2 1 2] [lrange $row2 4 5]] real imaginary
+    lappend re $real
+    lappend im $imaginary
+}
+
+spice::figure gain_peak [measure::peak_magnitude $re $im]
+spice::figure core_ua $transient_ua

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second set of cases was
+worked from the plan and the specification later. Neither round simulated
+anything. Each case below was then checked against the circuit and benches that
+are in this repository, and the last column names the test or run that covers it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The SBS device over the moderate-inversion node drains into the PMOS
+       reference, whose node follows VDD, while its diode partner's drain stays
+       fixed. DIBL then moves I_C by 4% to 7% over 1.62 V to 1.98 V.
+     - blocks ``line``
+     - Matched NMOS cascodes with a common gate (VCS) on both SBS drains, biased
+       by a diode of S = 0.1 that holds both drains near 0.21 V.
+     - ``spec:line`` and the project row ``node_offset`` at every corner
+   * - 2
+     - With equal aspect ratios in both SCMs the middle-node curves meet only at
+       zero current, so the core has no operating point.
+     - blocks every row
+     - S3/S4 = 6.5 (13 units over 2), solved from the ACM equations for a
+       crossing at I_C = 1 uA.
+     - ``acm`` bench, ``spec:function_typical``
+   * - 3
+     - A row with a lone maximum fails a negative figure, for instance a trimmed
+       current 1.2% low printed as -1.2%.
+     - blocks five rows
+     - Every figure is printed as a magnitude, except ``pair_pct`` (second round,
+       case 1).
+     - ``tests/measure.test`` (known signals of both signs), every row
+   * - 4
+     - SINK0 against the mean of eight reads 0.66 of a pairwise sigma and would
+       pass the stretch row with sinks that differ by 0.8% to 1%.
+     - eases a row silently
+     - ``pair_pct`` is SINK0 against SINK1. Sink devices are W 9 L 18
+       (162 um2).
+     - ``spec:mismatch`` and ``spec:mismatch_stretch``, 50 samples
+   * - 5
+     - The loop bench's AC run linearises about its own operating point, which
+       can be a zero-current or half-started state, and Tian's ratio of a
+       positive-feedback loop is negative real.
+     - blocks ``loop_stability``
+     - ``loop`` is a command bench. It starts the whole IP in transient, sets
+       every node of the AC deck by ``.nodeset`` from the transient, fails when
+       the AC operating point carries a core current more than 2% from the
+       transient's, and prints the largest abs(T).
+     - ``spec:loop_stability`` at every corner, ``tests/measure.test`` (Tian
+       ratio from a known loop)
+   * - 6
+     - Pixel gates from 1.0 V put the lowest column at 0.2 V to 0.4 V at ss and
+       0 C, below the sink compliance.
+     - blocks ``function_corners``
+     - Pixel gates span 1.3 V to VDD in ``benches/columns.spice``. The 0.4 V case
+       is the ``compliance`` bench.
+     - ``spec:function_corners``, ``spec:compliance``
+   * - 7
+     - I_C follows the mobility of the SCM bins, whose card UTE runs from -0.37
+       to -3.28 across nfet_01v8 bins.
+     - can block ``drift``
+     - The SCM devices sit in bin 17 and the weak-inversion SCM, SBS and cascodes
+       in bin 3, with card UTE of -1.86 and -1.81. The ``acm`` bench also
+       measures the effective exponent of I_SH, which is near -0.55 in every
+       long bin, so the premise that I_C follows the card's UTE does not hold.
+       The drift is measured directly.
+     - project rows ``ute_scm_mi`` and ``ute_scm_wi``, ``spec:drift`` and
+       ``spec:drift_stretch``
+   * - 8
+     - Two codes never tie exactly in floating point, so the upper code won a
+       midpoint reading in either order.
+     - minor
+     - Errors within 1e-9 are a tie and go to the lower code.
+     - ``tests/trim.test``: every midpoint and 1 ppm either side, table in both
+       orders
+   * - 9
+     - ``string is double`` accepts ``0x1``, ``0b1``, ``0o7`` and ``Inf``, so a
+       garbled file could return code 16.
+     - minor
+     - One plain decimal number with the unit uA, matched by a regular
+       expression, 0.1 uA to 10 uA.
+     - ``tests/trim.test``: garbled, hexadecimal, Inf, two numbers, empty and
+       missing files
+   * - 10
+     - The PMOS reference node sits near 0.45 V at ss, 0 C and 1.62 V, so the
+       cascoded SBS stack has about 0.4 V.
+     - erodes margin
+     - SBS devices and cascodes in weak inversion. VGP is 0.52 V at ss, 0 C,
+       1.62 V, with the SBS drains at 0.21 V and the middle nodes near 0.09 V.
+     - ``spec:startup`` and ``spec:line`` at ss; the crossing runs outside CI are
+       not done yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Printing ``pair_pct`` as a magnitude makes its sigma over the samples read
+       about 40% low, so a 2.4% sink pair would pass the 1.5% row.
+     - eases a row silently
+     - ``pair_pct`` keeps its sign. It is the only signed figure, and it is
+       judged as a sigma, never against a lone maximum.
+     - ``spec:mismatch``, 50 samples. The sigma itself is computed by signoff and
+       is not tested here.
+   * - 2
+     - No bench drove EN low, so power-down and a restart from VGP and VCP at
+       VDD were never checked.
+     - blocks start-up after power-down
+     - ``startup`` drops EN at 300 us and raises it at 450 us. The sinks and the
+       supply must fall to the stated leakage, and ``settle_us`` is the worse
+       of the ramp and the restart.
+     - ``spec:startup``, project rows ``powerdown_sink`` (1 nA) and
+       ``powerdown_supply`` (100 nA), every corner
+   * - 3
+     - A core that starts after the bench stops makes its leakage the final
+       value, so ``settle_us`` can pass.
+     - eases a row silently
+     - The ramp phase runs to 300 us, and its final sink currents must lie within
+       2% of the settled currents 300 us after the restart.
+     - project row ``startup_final``, every corner
+   * - 4
+     - Trimming on one sink puts that sink's mismatch into all eight columns.
+     - eases a row silently
+     - The tester writes one eighth of the total current of the eight sinks at
+       code 16, and the ``trim`` and ``drift`` benches do the same.
+     - ``spec:trimmed_current``, ``spec:drift``

@@ -1,0 +1,3 @@
+* runner test corner without a temperature
+.param vtop=1.8
+.option seed=1
