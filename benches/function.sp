@@ -32,7 +32,7 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(vip) i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense) v(s0) v(s7)
+.save i(vip) i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense) v(s0) v(s7) v(xdut.vgp) v(xdut.xcore.xscm.db)
 
 .control
 tran 0.2u 150u
@@ -46,6 +46,8 @@ meas tran i6 avg i(v.xcol6.vsense) from=130u to=150u
 meas tran i7 avg i(v.xcol7.vsense) from=130u to=150u
 meas tran iip avg i(vip) from=130u to=150u
 meas tran vcol_low min v(s0) from=130u to=150u
+meas tran vgp avg v(xdut.vgp) from=130u to=150u
+meas tran vdb avg v(xdut.xcore.xscm.db) from=130u to=150u
 
 let sinks = vector(8)
 let sinks[0] = i0
@@ -67,5 +69,8 @@ print sink_error_pct
 print sink_spread_pct
 print idd_ua
 print pair_pct
+* drain-source voltage of the sbs cascode under VGP, the tightest stack at ss 0 C
+let sbs_headroom_mv = (vgp - vdb) * 1e3
+print sbs_headroom_mv
 .endc
 .end

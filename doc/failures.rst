@@ -64,3 +64,9 @@ at 0 C, 27 C and 85 C. The pfet's gm/I_D curve has a plateau near a V_SG of
 lands on either side of it depending on temperature. The PMOS mirror is sized by
 simulation and not from these numbers, and the figures are printed without a
 row. The nfet_01v8 figures are consistent over corners and temperatures.
+
+``tests/acm.test`` keeps two cases as listed misses (``knownMiss``), which do not
+fail CI: a synthetic device with n = 2.7 and V_T0 = 0.55 V, where the first point
+of the sweep already conducts and the extracted n reads 4% and I_S 17% high,
+and the same device at 85 C, where I_S reads 2.3% low. The extraction takes the
+first point as the leakage floor, which these cases break.

@@ -90,32 +90,6 @@ foreach {label rows index} {
     } -returnCodes error -match glob -result "measure: *"
 }
 
-# interpolate
-foreach {label xs ys} {
-    rising {0 1 2 3} {0 10 20 40}
-    falling {3 2 1 0} {40 20 10 0}
-} {
-    test measure-interpolate-$label "linear interpolation, $label x" -body {
-        lmap x {2.5 0.25 0 3 1} {measure::interpolate $xs $ys $x}
-    } -result {30.0 2.5 0.0 40.0 10.0}
-}
-
-foreach {label xs ys x} {
-    below {0 1 2 3} {0 10 20 40} -0.1
-    above {0 1 2 3} {0 10 20 40} 3.5
-    above-falling {3 2 1 0} {40 20 10 0} 3.01
-    nonmonotonic {0 2 1 3} {0 10 20 40} 1.5
-    lengths {0 1 2 3} {0 10 20} 1.5
-    single {1} {10} 1
-    flat {1 1 1} {1 2 3} 1
-    nan {0 1 2 3} {0 10 nan 40} 1.5
-    text {0 1 2 3} {0 10 20 40} middle
-} {
-    test measure-interpolate-$label "interpolation fails: $label" -body {
-        measure::interpolate $xs $ys $x
-    } -returnCodes error -match glob -result "measure: *"
-}
-
 # pp_pct
 # A parabola over 0 to 85 C with its vertex at 40 C, referred to its 27 C
 # value, which lies between the extremes.
@@ -183,29 +157,6 @@ foreach {label values target} {
     } -returnCodes error -match glob -result "measure: *"
 }
 
-# spread_pct
-foreach {label values expected} {
-    symmetric {0.99 1.01 1.00} 2.0
-    reversed {1.00 1.01 0.99} 2.0
-    negative {-0.99 -1.01 -1.00} 2.0
-    skewed {1.0 1.0 1.03} 2.9702970297
-    skewed-first {1.03 1.0 1.0} 2.9702970297
-} {
-    test measure-spread-$label "spread of $values" -body {
-        measure::spread_pct $values
-    } -match near -result [list $expected 1e-9]
-}
-
-foreach {label values} {
-    empty {}
-    zero-mean {1 -1}
-    text {1 x}
-} {
-    test measure-spread-fail-$label "spread_pct fails: $label" -body {
-        measure::spread_pct $values
-    } -returnCodes error -match glob -result "measure: *"
-}
-
 # differ_pct
 foreach {a b expected} {
     1.0 0.5 100.0
@@ -257,99 +208,6 @@ foreach {label re im} {
         measure::peak_magnitude $re $im
     } -returnCodes error -match glob -result "measure: *"
 }
-
-# settle_time
-# A first-order step settles to 2 % at tau ln 50 and to 1 % at tau ln 100.
-set tau 1e-6
-set times {}
-set rising {}
-set falling {}
-for {set step 0} {$step <= 2000} {incr step} {
-    set time [expr {$step * 10e-9}]
-    lappend times $time
-    lappend rising [expr {1.0 - exp(-$time / $tau)}]
-    lappend falling [expr {0.5 + 0.5 * exp(-$time / $tau)}]
-}
-
-test measure-settle-rising {first-order rise, 2 % band} -body {
-    measure::settle_time $times $rising 2
-} -match near -result [list [expr {$tau * log(50)}] 1e-10]
-
-test measure-settle-rising-final {first-order rise, given final value} -body {
-    measure::settle_time $times $rising 2 1.0
-} -match near -result [list [expr {$tau * log(50)}] 1e-10]
-
-test measure-settle-falling {first-order fall to 0.5, 1 % band} -body {
-    measure::settle_time $times $falling 1
-} -match near -result [list [expr {$tau * log(100)}] 1e-10]
-
-test measure-settle-negative {first-order step to -1} -body {
-    measure::settle_time $times [negate $rising] 2
-} -match near -result [list [expr {$tau * log(50)}] 1e-10]
-
-# The undershoot leaves the band through its lower edge at 4, so the crossing
-# is at 4.5 (the upper edge would give 5.17). The signal already passed
-# through the band at 2.
-set steps {0 1 2 3 4 5 6 7 8 9 10}
-set undershoot {0 0.6 1.0 1.10 0.95 1.01 1.0 1.0 1.0 1.0 1.0}
-set overshoot {0 0.6 0.90 0.96 1.05 0.99 1.0 1.0 1.0 1.0 1.0}
-set early {0 0.5 0.9 0.97 1.0 1.0 1.0 1.0 1.0 1.0 1.0}
-
-test measure-settle-undershoot {undershoot, lower edge} -body {
-    measure::settle_time $steps $undershoot 2
-} -match near -result {4.5 1e-12}
-
-test measure-settle-overshoot {overshoot, upper edge} -body {
-    measure::settle_time $steps $overshoot 2
-} -match near -result {4.5 1e-12}
-
-test measure-settle-undershoot-negative {undershoot towards -1} -body {
-    measure::settle_time $steps [negate $undershoot] 2
-} -match near -result {4.5 1e-12}
-
-test measure-settle-band {wider band} -body {
-    measure::settle_time $steps $undershoot 6
-} -match near -result {3.2666666667 1e-9}
-
-test measure-settle-early {monotonic approach} -body {
-    measure::settle_time $steps $early 2
-} -match near -result {3.3333333333 1e-9}
-
-test measure-settle-inside {never leaves the band} -body {
-    measure::settle_time {5 6 7 8} {1.0 1.01 0.99 1.0} 2
-} -result 5.0
-
-foreach {label times values band final} {
-    unsettled {0 1 2 3} {0 0.5 0.9 1.0} 2 2.0
-    zero-final {0 1 2} {1 2 3} 2 0
-    zero-last {0 1 2} {1 2 0} 2 {}
-    lengths {0 1 2} {1 2} 2 {}
-    empty {} {} 2 {}
-    band {0 1 2} {1 2 3} 0 {}
-    backwards {0 2 1} {1 2 3} 2 {}
-    nan {0 1 2} {1 nan 3} 2 {}
-} {
-    test measure-settle-fail-$label "settle_time fails: $label" -body {
-        measure::settle_time $times $values $band {*}$final
-    } -returnCodes error -match glob -result "measure: *"
-}
-
-# settle_time_worst
-test measure-worst-settle-1 {latest signal last} -body {
-    measure::settle_time_worst $steps [list $early $undershoot] 2
-} -match near -result {4.5 1e-12}
-
-test measure-worst-settle-2 {latest signal first} -body {
-    measure::settle_time_worst $steps [list $undershoot $early] 2
-} -match near -result {4.5 1e-12}
-
-test measure-worst-settle-3 {one signal with a zero final value} -body {
-    measure::settle_time_worst $steps [list $early [lreplace $early end end 0.0]] 2
-} -returnCodes error -match glob -result "measure: *"
-
-test measure-worst-settle-4 {no signals} -body {
-    measure::settle_time_worst $steps {} 2
-} -returnCodes error -match glob -result "measure: *"
 
 # tian: probe readings made from a known loop, left side -yL v_a + k v_b,
 # right side yR v_b, return ratio k / (yL + yR)

@@ -58,14 +58,18 @@ proc dentil::sink_deck {title code vdd temp data} {
 proc dentil::sinks {name code vdd temp} {
     set data $name.dat
     spice::run $name [sink_deck "$name, code $code, $vdd V, $temp C" $code $vdd $temp $data] -expect $data
-    set rows [measure::read_columns [file join [spice::env SIGNOFF_DIR] $data] 2]
+    return [read_sinks [file join [spice::env SIGNOFF_DIR] $data]]
+}
+
+proc dentil::read_sinks {path} {
+    set rows [measure::read_columns $path 2]
     if {[llength $rows] != 8} {
-        error "$name: expected eight sink currents, got [llength $rows] rows"
+        error "$path: expected eight sink currents, got [llength $rows] rows"
     }
     set currents [measure::column $rows 1]
     foreach current $currents {
         if {$current <= 0} {
-            error "$name: a sink carries $current A, so the reference is off"
+            error "$path: a sink carries $current A, so the reference is off"
         }
     }
     return $currents

@@ -118,46 +118,6 @@ proc measure::column {rows index} {
     return $values
 }
 
-# sweeps and waveforms
-proc measure::interpolate {xs ys x} {
-    set xs [Numbers xs $xs]
-    set ys [Numbers ys $ys]
-    set x [Number x $x]
-    SameLength {xs ys} $xs $ys
-    if {[llength $xs] < 2} {
-        Fail "interpolation needs two points or more"
-    }
-
-    set first [lindex $xs 0]
-    set last [lindex $xs end]
-    if {$first == $last} {
-        Fail "xs has no range"
-    }
-    set sign [expr {$last > $first ? 1.0 : -1.0}]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$sign * ($b - $a) < 0} {
-            Fail "xs is not monotonic ($a then $b)"
-        }
-    }
-    if {$sign * ($x - $first) < 0 || $sign * ($x - $last) > 0} {
-        Fail "x = $x lies outside $first to $last"
-    }
-
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-        set b [lindex $xs $i]
-        if {$sign * ($x - $b) <= 0} {
-            break
-        }
-    }
-    set a [lindex $xs $i-1]
-    set ya [lindex $ys $i-1]
-    set yb [lindex $ys $i]
-    if {$b == $a} {
-        return $ya
-    }
-    return [expr {$ya + ($yb - $ya) * ($x - $a) / ($b - $a)}]
-}
-
 # figures in percent
 proc measure::pp_pct {values reference} {
     set values [Numbers values $values]
@@ -174,18 +134,6 @@ proc measure::worst_error_pct {values target} {
         set worst [expr {max($worst, abs($value - $target))}]
     }
     return [expr {100.0 * $worst / abs($target)}]
-}
-
-# The mean is taken as a magnitude so that sink currents, which ngspice
-# reports as negative, give a positive spread.
-proc measure::spread_pct {values} {
-    set values [Numbers values $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-    if {$mean == 0.0} {
-        Fail "values have a zero mean"
-    }
-    set span [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-    return [expr {100.0 * $span / abs($mean)}]
 }
 
 proc measure::differ_pct {a b} {
@@ -205,78 +153,10 @@ proc measure::peak_magnitude {re im} {
     return $peak
 }
 
-# settling
-proc measure::settle_time {times values band_pct args} {
-    if {[llength $args] > 1} {
-        return -code error "wrong # args: should be\
-            \"measure::settle_time times values band_pct ?final?\""
-    }
-    set times [Numbers times $times]
-    set values [Numbers values $values]
-    SameLength {times values} $times $values
-    set band_pct [Number band_pct $band_pct]
-    if {!($band_pct > 0)} {
-        Fail "band_pct is $band_pct, not positive"
-    }
-    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
-        if {$b < $a} {
-            Fail "times go backwards ($a then $b)"
-        }
-    }
-    if {[llength $args] == 1} {
-        set final [Nonzero final [lindex $args 0]]
-    } else {
-        set final [Nonzero "final value" [lindex $values end]]
-    }
-
-    set band [expr {abs($final) * $band_pct / 100.0}]
-    set outside -1
-    for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $values $i] - $final) > $band} {
-            set outside $i
-            break
-        }
-    }
-    if {$outside < 0} {
-        return [lindex $times 0]
-    }
-    if {$outside == [llength $values] - 1} {
-        Fail "signal is still outside the $band_pct% band at the last time"
-    }
-
-    # crossing of the edge that the signal leaves from
-    set ta [lindex $times $outside]
-    set tb [lindex $times $outside+1]
-    set va [lindex $values $outside]
-    set vb [lindex $values $outside+1]
-    if {$va > $final} {
-        set edge [expr {$final + $band}]
-    } else {
-        set edge [expr {$final - $band}]
-    }
-    return [expr {$ta + ($tb - $ta) * ($edge - $va) / ($vb - $va)}]
-}
-
-proc measure::settle_time_worst {times signals band_pct} {
-    if {[catch {llength $signals} count] || $count == 0} {
-        Fail "no signals"
-    }
-    set worst {}
-    foreach values $signals {
-        set time [settle_time $times $values $band_pct]
-        if {$worst eq "" || $time > $worst} {
-            set worst $time
-        }
-    }
-    return $worst
-}
-
-# loop gain from a Tian probe: a series source between the two sides of the
-# break (voltage run: V = 1) and a shunt source into the far side (current
-# run: I = 1); node is the far-side voltage and current the series source's
-# current, each a complex number {re im}. With D = node1 current2 - node2
-# current1, the return ratio is (current2 + D) / (current2 + D + 1), positive
-# for positive feedback.
+# Tian probe
+# Run 1 drives the series source (V = 1), run 2 the shunt source into the far
+# side (I = 1). node is the far-side voltage and current the series source's
+# current, each {re im}. The return ratio is positive for positive feedback.
 proc measure::Complex {name value} {
     if {[catch {llength $value} count] || $count != 2} {
         Fail "$name is \"$value\", not a pair {re im}"
