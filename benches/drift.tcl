@@ -1,17 +1,9 @@
-set library [file join [file dirname [file normalize [info script]]] lib]
-source [file join $library spice.tcl]
-source [file join $library measure.tcl]
-source [file join $library dentil.tcl]
-source [file join [dentil::root] trim trim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib dentil.tcl]
 
 set vdd [dentil::corner_vdd]
 set temperatures {0 10 20 27 40 50 60 70 85}
 
-# trim at 27 C
-set untrimmed [dentil::sinks untrimmed 16 $vdd 27]
-set measurement [file join [spice::env SIGNOFF_DIR] measured.txt]
-dentil::write_measurement $measurement $untrimmed
-set code [trim::code $measurement]
+lassign [dentil::trim_code $vdd 27] code
 
 foreach temp $temperatures {
     dict set sweep $temp [dentil::sinks drift_$temp $code $vdd $temp]

@@ -1,7 +1,4 @@
-set library [file join [file dirname [file normalize [info script]]] lib]
-source [file join $library spice.tcl]
-source [file join $library measure.tcl]
-source [file join $library dentil.tcl]
+source [file join [file dirname [file normalize [info script]]] lib dentil.tcl]
 
 set vdd [dentil::corner_vdd]
 set temp [spice::env SIGNOFF_TEMP]

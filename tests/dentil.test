@@ -5,10 +5,7 @@ namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases dentil]
-source [file join $root benches lib spice.tcl]
-source [file join $root benches lib measure.tcl]
 source [file join $root benches lib dentil.tcl]
-source [file join $root trim trim.tcl]
 
 close [file tempfile scratch]
 file delete $scratch

@@ -2,8 +2,6 @@
 # at code 16, from the whole IP on transistors at tt, 1.8 V and 27 C.
 # Run from the project's root: tclsh trim/make_table.tcl
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches lib spice.tcl]
-source [file join $root benches lib measure.tcl]
 source [file join $root benches lib dentil.tcl]
 
 set pdk [spice::env PDK_ROOT]/sky130A/libs.tech/combined

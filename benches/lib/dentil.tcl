@@ -4,6 +4,9 @@ package provide dentil::deck 1.0
 namespace eval dentil {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
+source [file join $dentil::root benches lib spice.tcl]
+source [file join $dentil::root benches lib measure.tcl]
+source [file join $dentil::root trim trim.tcl]
 
 proc dentil::root {} {
     variable root
@@ -84,6 +87,14 @@ proc dentil::write_measurement {path currents} {
     set channel [open $path w]
     puts $channel [format "%.6f uA" [expr {[mean $currents] * 1e6}]]
     close $channel
+}
+
+# the production procedure: code 16, the tester's file, the code it returns
+proc dentil::trim_code {vdd temp} {
+    set untrimmed [sinks untrimmed 16 $vdd $temp]
+    set measurement [file join [spice::env SIGNOFF_DIR] measured.txt]
+    write_measurement $measurement $untrimmed
+    return [list [trim::code $measurement] $untrimmed]
 }
 
 proc dentil::corner_vdd {} {

@@ -44,11 +44,17 @@ where a row holds at every corner.
 | Core loop gain | 0.9 | 0.51 | ss |
 | Model against transistors | 2% | not built | |
 
-The project adds its own rows for cases found in design review: the sinks and
-the supply with EN low (0.26 nA and 1.5 nA worst, limits 1 nA and 100 nA), the
-ramp-phase current against a later restart (within 2%), the change of the SCM
-middle-node difference over the supply range (limit 0.3 mV), and the model
-bins of the SCM devices.
+The project adds its own rows for cases found in design review, all met in the
+same run:
+
+| Row | Limit | Result | Corner of the result |
+|---|---|---|---|
+| Sink current with EN low | 1 nA | 0.26 nA | ff, 1.62 V, 85 C |
+| Supply current with EN low | 100 nA | 1.5 nA | ff, 1.62 V, 85 C |
+| Ramp-phase current against a later restart | 2% | 0.00001% | tt, 1.62 V, 27 C |
+| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.018 mV | ff, 85 C |
+| SBS cascode drain-source voltage | 150 mV or more | 288 mV | ss, 1.62 V, 0 C |
+| Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | every corner |
 
 ## Ports
 
