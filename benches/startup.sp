@@ -50,11 +50,13 @@ while sink < 8
   meas tran end_ramp find i(v.xcol{$&sink}.vsense) at=299u
   meas tran end_enable find i(v.xcol{$&sink}.vsense) at=749u
   meas tran off avg i(v.xcol{$&sink}.vsense) from=440u to=450u
+  meas tran started when i(v.xcol{$&sink}.vsense)=0.5u rise=1
   let out_ramp = abs(current - end_ramp) gt 0.02 * abs(end_ramp)
   let out_enable = abs(current - end_enable) gt 0.02 * abs(end_enable)
   let last_ramp = vecmax(out_ramp * time * (time le 299u)) * 1e6
   let last_enable = vecmax(out_enable * (time - 450u) * (time ge 450u)) * 1e6
-  let ramp_us = max(ramp_us, last_ramp)
+  * a sink that never reaches 0.5 uA fails the started measure, which voids the run
+  let ramp_us = max(ramp_us, last_ramp) + 0 * started
   let enable_us = max(enable_us, last_enable)
   let final_dev_pct = max(final_dev_pct, abs(end_ramp - end_enable) / abs(end_enable) * 100)
   let off_sink_na = max(off_sink_na, abs(off) * 1e9)

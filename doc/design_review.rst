@@ -134,7 +134,9 @@ Second review
        value, so ``settle_us`` can pass.
      - eases a row silently
      - The ramp phase runs to 300 us, and its final sink currents must lie within
-       2% of the settled currents 300 us after the restart.
+       2% of the settled currents 300 us after the restart. A sink that never
+       reaches 0.5 uA fails a measure that the figures rest on, which voids the
+       run, so a core that never starts cannot pass either.
      - project row ``startup_final``, every corner
    * - 4
      - Trimming on one sink puts that sink's mismatch into all eight columns.
