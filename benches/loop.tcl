@@ -72,24 +72,6 @@ proc deck_nodes {top instances} {
     return [lsearch -all -inline -not -regexp $nodes {^[0-9.]+$}]
 }
 
-proc deck {title supply body control} {
-    global temp
-    set root [dentil::root]
-    set lines [list "* $title" [spice::header $temp]]
-    lappend lines \
-        ".include [spice::env SIGNOFF_NETLIST]" \
-        ".include [spice::env PDK_ROOT]/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
-        ".include $root/benches/columns.spice" \
-        ".option num_threads=1 method=gear" "" \
-        "vsupply vdd 0 $supply" "vip vdd vddip 0" \
-        {*}[dentil::controls 16] $body
-    for {set sink 0} {$sink < 8} {incr sink} {
-        lappend lines "xcol$sink s$sink vdd g$sink column"
-    }
-    lappend lines "" ".control" {*}$control ".endc" ".end" ""
-    return [join $lines "\n"]
-}
-
 set nodes [deck_nodes $top $instances]
 
 # transient start; the state at 150 us becomes the AC run's nodeset
@@ -101,7 +83,7 @@ foreach node $nodes {
     incr index
 }
 lappend control "let state\[$index\] = i(vprobe)\[last\]" {*}[spice::detach state] "wrdata state.dat state"
-spice::run start [deck "loop: transient start" "pwl(0 0 10u $vdd)" $top $control] -expect state.dat
+spice::run start [dentil::bench_deck "loop: transient start" $temp "pwl(0 0 10u $vdd)" 16 $top $control] -expect state.dat
 set state [measure::column [measure::read_columns [file join $directory state.dat] 2] 1]
 if {[llength $state] != [llength $nodes] + 1} {
     error "start: [llength $state] values for [llength $nodes] nodes and the probe"
@@ -118,8 +100,8 @@ set control [list "op" "let core = vector(1)" "let core\[0\] = i(vprobe)" {*}[sp
     "wrdata op.dat core" "setplot \$run" "ac dec 20 1 1g" "wrdata voltage.dat v(vgp) i(vprobe)" \
     "alter vprobe acmag = 0" "alter iprobe acmag = 1" \
     "ac dec 20 1 1g" "wrdata current.dat v(vgp) i(vprobe)"]
-set text [deck "loop: Tian probe at VGP" $vdd "$top\n[join $nodeset \n]" $control]
-spice::run ac $text -expect op.dat voltage.dat current.dat
+spice::run ac [dentil::bench_deck "loop: Tian probe at VGP" $temp $vdd 16 "$top\n[join $nodeset \n]" $control] \
+    -expect op.dat voltage.dat current.dat
 
 set ac_ua [expr {abs([lindex [measure::column [measure::read_columns [file join $directory op.dat] 2] 1] 0]) * 1e6}]
 if {[measure::differ_pct $ac_ua $transient_ua] > 2.0} {

@@ -27,9 +27,9 @@ proc dentil::controls {code} {
     return $lines
 }
 
-# whole IP from a 10 us supply ramp into eight column loads; the deck writes
-# the eight sink currents, averaged from 130 us to 150 us, to DATA
-proc dentil::sink_deck {title code vdd temp data} {
+# a deck around BODY: the corner's models at TEMP, the cells, kit inverters on
+# EN and TRIM, eight column loads and the supply VDD (a source value)
+proc dentil::bench_deck {title temp supply code body control} {
     set root [root]
     set lines [list "* $title" [spice::header $temp]]
     lappend lines \
@@ -39,22 +39,28 @@ proc dentil::sink_deck {title code vdd temp data} {
         ".include $root/ip/dentil.spice" \
         ".include $root/benches/columns.spice" \
         ".option num_threads=1 method=gear" "" \
-        "vsupply vdd 0 pwl(0 0 10u $vdd)" "vip vdd vddip 0"
-    lappend lines {*}[controls $code]
-    lappend lines "xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil"
-    set saves {}
+        "vsupply vdd 0 $supply" "vip vdd vddip 0" {*}[controls $code] $body
     for {set sink 0} {$sink < 8} {incr sink} {
         lappend lines "xcol$sink s$sink vdd g$sink column"
-        lappend saves "i(v.xcol$sink.vsense)"
     }
-    lappend lines ".save [join $saves]" "" ".control" "tran 0.2u 150u" "let sinks = vector(8)"
+    lappend lines "" ".control" {*}$control ".endc" ".end" ""
+    return [join $lines "\n"]
+}
+
+# whole IP from a 10 us supply ramp; the deck writes the eight sink currents,
+# averaged from 130 us to 150 us, to DATA
+proc dentil::sink_deck {title code vdd temp data} {
+    set saves {}
+    set control [list "tran 0.2u 150u" "let sinks = vector(8)"]
     for {set sink 0} {$sink < 8} {incr sink} {
-        lappend lines \
+        lappend saves "i(v.xcol$sink.vsense)"
+        lappend control \
             "meas tran sink$sink avg i(v.xcol$sink.vsense) from=130u to=150u" \
             "let sinks\[$sink\] = sink$sink"
     }
-    lappend lines {*}[spice::detach sinks] "wrdata $data sinks" ".endc" ".end" ""
-    return [join $lines "\n"]
+    lappend control {*}[spice::detach sinks] "wrdata $data sinks"
+    set body "xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil\n.save [join $saves]"
+    return [bench_deck $title $temp "pwl(0 0 10u $vdd)" $code $body $control]
 }
 
 # eight sink currents in A, from one transient run
