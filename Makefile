@@ -1,13 +1,15 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := ngspice tclsh $(SIGNOFF)
+TOOLS := ngspice tclsh magic $(SIGNOFF)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := dentil_scm dentil_trim
 
-.PHONY: all test tools table clean
+.PHONY: all test tools table layout clean
 
 all: tools
 	$(SIGNOFF) sim signoff/dentil.toml function --corner tt_1v80_27C --samples 0
 
-test: tools
+test: tools layout
 	tclsh tests/all.tcl
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -15,6 +17,15 @@ test: tools
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "missing PDK: set PDK_ROOT to the folder holding sky130A" >&2; exit 1; }
+
+# each script writes its cell as GDS into the folder it runs in
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl ip/%.spice
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
 
 # regenerates trim/table.tcl from the whole IP at tt (about 7 minutes)
 table: tools
