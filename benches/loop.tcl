@@ -11,7 +11,7 @@ xscm 0 vgp_scm gmi gwi gsb vcs dentil_scm
 vprobe vgp_scm vgp dc 0 ac 1
 iprobe 0 vgp dc 0 ac 0
 xmirror vddip 0 vgp vcp gmi gwi gsb vcs dentil_mirror
-xstartup vddip 0 en gmi vgp vcp vgn stu dentil_startup
+xstartup vddip 0 en gmi vgp vcp vgn vcn stu dentil_startup
 xtrim vddip 0 vgp vcp trim0 trim1 trim2 trim3 trim4 vgn vcn dentil_trim
 xbank 0 vgn vcn s0 s1 s2 s3 s4 s5 s6 s7 dentil_bank
 }
