@@ -90,16 +90,18 @@ xccs4 VCS VCP PCS VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps
 xccs5 VCS VCP PCS VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xccs6 VCS VCP PCS VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xccs7 VCS VCP PCS VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vcp bias: diode of reduced aspect ratio, V_SG of the cascode plus about 0.25 V across the mirror
-xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcp bias, a diode of reduced aspect ratio that leaves 0.17 V across the mirror at ss 1.62 V 0 C
+* and gives xncp1 95 mV of saturation margin, both about 0.1 V above vdsat
+xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * NMOS copy of I_C: three M2 devices in series on GMI act as one of 3 L, and M2 carries 3 I_C in ACM
 xncp1 VCP GMI NCP1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp2 NCP1 GMI NCP2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp3 NCP2 GMI VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
-* wire estimates, VGP and VCP run past the core and the trim array (about 300 um of metal 2)
-cwgp VGP VSS 30f
-cwcp VCP VSS 30f
+* wire estimates, VGP and VCP across the undrawn mirror and on to the trim cell (about 150 um of metal 2)
+* the tracks inside dentil_scm and dentil_trim come from their extraction
+cwgp VGP VSS 15f
+cwcp VCP VSS 15f
 
 .ends dentil_mirror
