@@ -4,7 +4,7 @@ TOOLS := ngspice tclsh magic $(SIGNOFF)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := dentil_scm dentil_trim
 
-.PHONY: all test tools table layout clean
+.PHONY: all test tools table layout layout-png clean
 
 all: tools
 	$(SIGNOFF) sim signoff/dentil.toml function --corner tt_1v80_27C --samples 0
@@ -27,9 +27,19 @@ build/layout/%.gds: layout/%.tcl ip/%.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
 
+# pictures of the two layouts in doc/, from the GDS that make layout writes
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py
+
 # regenerates trim/table.tcl from the whole IP at tt (about 7 minutes)
 table: tools
 	tclsh trim/make_table.tcl
 
 clean:
 	rm -rf build spec
+
+# corners outside CI, recorded in doc/crossings.rst
+.PHONY: crossings
+crossings: tools
+	status=0; for config in signoff/crossings/*.toml; do $(SIGNOFF) run $$config || status=1; done; exit $$status

@@ -12,10 +12,11 @@ xmirror vdd 0 vgp vcp feed gwi gsb vcs dentil_mirror
 vcore feed gmi 0
 
 * EN rides on the supply, so the start-up sees the ramp alone
-xstartup vdd 0 vdd gmi vgp vcp vgn stu dentil_startup
+xstartup vdd 0 vdd gmi vgp vcp vgn vcn stu dentil_startup
 
-* VGN line of the trim master and bank, held only by the start-up here
+* VGN and VCN lines of the trim master and bank, held only by the start-up here
 cgn vgn 0 1p
+ccn vcn 0 1p
 
 .save i(vcore)
 
