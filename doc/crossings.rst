@@ -80,7 +80,7 @@ because the specification holds them at typical, 1.8 V and 27 C only.
 samples at ``ss_1v62_0C`` and ``ff_1v98_85C``, at 1.8 V and 27 C. CI samples
 ``trimmed_current_mismatch`` and ``untrimmed_spread`` at typical only.
 
-Both configurations together took 4 min 45 s of wall time with two cores
+Both configurations together take about 5 minutes of wall time with two cores
 (``signoff run ... -j 2``).
 
 Results
@@ -156,13 +156,13 @@ Every figure meets its limit.
    * - ``start_overshoot``
      - 1.2
      - 1.067
-     - 1.136
+     - 1.133
      - 1.152
      - 1.062
-     - 1.154
-     - 1.061
-     - 1.151
-     - 1.062
+     - 1.153
+     - 1.063
+     - 1.152
+     - 1.065
    * - ``startup_final`` (%)
      - 2
      - 0

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and a second set of cases was
 worked from the plan and the specification later. Neither round simulated
-anything. Each case below was then checked against the circuit and benches that
+anything. A third round was held on the first circuit itself, with its netlists
+and waveforms. Each case below was then checked against the circuit and benches that
 are in this repository, and the last column names the test or run that covers it.
 
 Plan review
@@ -97,8 +98,9 @@ Plan review
      - erodes margin
      - SBS devices and cascodes in weak inversion. VGP is 0.52 V at ss, 0 C,
        1.62 V, with the SBS drains at 0.21 V and the middle nodes near 0.09 V.
-     - ``spec:startup`` and ``spec:line`` at ss; the crossing runs outside CI are
-       not done yet
+     - ``spec:startup`` and ``spec:line`` at ss; the crossing runs of
+       ``make crossings`` (the lowest SBS headroom there is 266 mV, sf 1.62 V
+       0 C)
 
 Second review
 -------------
@@ -124,17 +126,17 @@ Second review
      - No bench drove EN low, so power-down and a restart from VGP and VCP at
        VDD were never checked.
      - blocks start-up after power-down
-     - ``startup`` drops EN at 300 us and raises it at 450 us. The sinks and the
-       supply must fall to the stated leakage, and ``settle_us`` is the worse
-       of the ramp and the restart.
+     - ``startup`` drops EN from 200 us to 350 us and again for 2 us at
+       500 us. The sinks and the supply must fall to the stated leakage, and
+       ``settle_us`` is the worst of the ramp and the two restarts.
      - ``spec:startup``, project rows ``powerdown_sink`` (1 nA) and
        ``powerdown_supply`` (100 nA), every corner
    * - 3
      - A core that starts after the bench stops makes its leakage the final
        value, so ``settle_us`` can pass.
      - eases a row silently
-     - The ramp phase runs to 300 us, and its final sink currents must lie within
-       2% of the settled currents 300 us after the restart. A sink that never
+     - The ramp phase runs to 200 us, and its final sink currents must lie within
+       2% of the settled currents 150 us after the restart. A sink that never
        reaches 0.5 uA fails a measure that the figures rest on, which voids the
        run, so a core that never starts cannot pass either.
      - project row ``startup_final``, every corner
@@ -144,3 +146,69 @@ Second review
      - The tester writes one eighth of the total current of the eight sinks at
        code 16, and the ``trim`` and ``drift`` benches do the same.
      - ``spec:trimmed_current``, ``spec:drift``
+
+Review of the first circuit
+---------------------------
+
+The netlists were read device by device, every operating point was printed at
+ss 1.62 V 0 C and ff 1.98 V 85 C, and the start-up and EN waveforms were
+plotted. The IP was also run with stimuli that no bench used then (a 1 us supply
+ramp, EN-low pulses of 1 us to 30 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Every start, from a supply ramp or from EN, drove each sink to 4.4 uA to
+       5.5 uA for 1 us to 2 us. The injector pulled VGP to about 0.67 V while
+       the core was off, the trim array lifted VGN to 1.05 V (0.65 V settled)
+       and the IP's supply peaked near 35 uA. After a 1 us ramp at ss 1.62 V
+       0 C the SINK0 node fell to 0.39 V, below the sink compliance.
+     - serious, an inrush of several times the bias current into every column
+     - The injection is metered. STU is a diode fed by the pull-up, the two
+       injectors mirror it (0.7 uA to 2 uA on VGP, twice that on VCP so that the
+       cascodes lead), and one short sense device takes the pull-up current once
+       the core carries 3% to 6% of I_C, so the injection fades instead of
+       switching. VGN is held at VSS until VCN is within about 90 mV of its
+       settled level, and the release latches. The peak sink current is now 1.05
+       to 1.13 of its settled value over the three corners, schematic and
+       extracted. The IP's supply peaks at 16.5 uA at those corners (1.98 V)
+       and 19.4 uA over the crossings (fs 1.98 V 85 C), as the bench's
+       ``start_idd_ua`` prints. After a 1 us ramp at ss SINK0 stays at 0.49 V
+       or more.
+     - project row ``start_overshoot`` (at most 1.2, every corner, 1.62 V and
+       1.98 V); ``startup_mismatch`` (20 samples at ss); planted fault
+       ``startup_hold_on_stu``
+   * - 12
+     - ``xncp1``, the top of the NMOS copy that biases VCP, kept 30 mV of
+       saturation margin at ss 1.62 V 0 C.
+     - minor
+     - The VCP diode is W 3.5 L 8 (was W 2). ``xncp1`` has 95 mV of margin
+       there and the mirror 101 mV.
+     - operating-point print at ss 1.62 V 0 C, a scratch run not kept in the
+       repository
+   * - 13
+     - The trim netlist said that every copy sees the same switch drop. The four
+       cascode-bias copies drop 79 mV to 147 mV, against 0.28 V to 0.39 V for
+       the copies into VGN, because VCN sits about 0.22 V above VGN.
+     - minor, a false comment
+     - The comment is corrected. The circuit is unchanged, because the cascode
+       nodes of the two kinds of copy stay within 8 mV of each other, so the
+       copy currents agree.
+     - operating-point runs at the three corners and codes 0, 16 and 31, not
+       kept in the repository
+   * - 14
+     - With EN low, GMI, GWI, GSB, VCS and VCN floated, and no bench kept a
+       short EN-low pulse.
+     - minor
+     - The start-up holds GMI and VCN at VSS with EN low. GWI, GSB and VCS,
+       inside ``dentil_scm``, still float, so the ``startup`` bench drops EN for
+       2 us at 500 us and restarts from whatever level they kept. Scratch runs with pulses
+       of 1 us, 3 us, 10 us and 30 us stayed at an overshoot of 1.13 or less.
+     - ``spec:startup`` and ``start_overshoot``, every corner

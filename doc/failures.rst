@@ -17,15 +17,19 @@ VCP bias branch in triode at ss
 With the VCP diode at W 1 L 8, VCP sat at 0.14 V at ss, 0 C, 1.62 V, so the
 NMOS copy of I_C that pulls on it left saturation and carried 0.89 uA. The diode
 needed a smaller V_SG. At W 2 L 8 the mirror devices keep 0.23 V to 0.27 V
-across them over the three corners and VCP stays at 0.24 V or more.
+across them over the three corners and VCP stays at 0.24 V or more. That left
+the top of the NMOS copy (``xncp1``) with 30 mV of saturation margin at ss, so
+the diode was widened again to W 3.5 L 8, which gives it 95 mV and the mirror
+101 mV.
 
 Pull-up too strong, then refused at ss
 --------------------------------------
 A single pfet W 0.42 L 20 pull-up carried 0.54 uA at tt, half the sense
 current. A stack of ten such devices was then refused by ngspice at ss, because
 that model bin (W 0.42 to 0.55, L 8 to 20) has a negative ``pclm`` in the ss
-cards. The pull-up is now fourteen pfet W 0.55 L 20 in series, 26 nA to 72 nA
-over the corners, at most a fourteenth of the sense current.
+cards. The pull-up became fourteen pfet W 0.55 L 20 in series, 26 nA to 72 nA
+over the corners. Since the start-up repair below it is five such devices,
+74 nA to 204 nA, because the injectors now mirror its current.
 
 Devices on model bin edges
 --------------------------
@@ -70,3 +74,60 @@ fail CI: a synthetic device with n = 2.7 and V_T0 = 0.55 V, where the first poin
 of the sweep already conducts and the extracted n reads 4% and I_S 17% high,
 and the same device at 85 C, where I_S reads 2.3% low. The extraction takes the
 first point as the leakage floor, which these cases break.
+
+Start-up overshoot
+------------------
+Every start drove each sink to 4.4 uA to 5.5 uA for 1 us to 2 us, and the IP's
+supply to about 35 uA. The injectors were strong switches, so VGP was pulled to
+about 0.67 V while the core was still off, and the trim array drove VGN to
+1.05 V. Holding VGN low only while STU was high made it worse (3.1 uA a sink
+and 60 uA of supply at tt), because the strong injection overshot the core
+itself once the hold let go. The injection is now metered: STU is a diode fed
+by the pull-up, the injectors mirror it, and the sense takes the pull-up current
+away gradually as the core comes up. VGN is held until VCN is near its settled
+level. ``signoff sim signoff/dentil.toml startup --corner C --samples 0`` now
+prints an overshoot of 1.106, 1.139 and 1.067 at tt, ss and ff (1.62 V).
+
+Charge partition lifts floating stack nodes
+-------------------------------------------
+The sense device was three long devices in series. While GMI rose, the BSIM4
+charge partition (``xpart = 0``) lifted their floating middle nodes above STU,
+so the sense stayed off until GMI reached 0.65 V. The same effect lifted the
+sink and cascode middle nodes to 3.6 V while VGN rose with the cascodes off,
+and the coupling dragged VCN down. The sense is now one short device (W 1 L 2),
+and VGN is held until VCN is up.
+
+VCN detector defeated by a short EN pulse
+-----------------------------------------
+After an EN-low pulse of 1 us to 3 us, VCN kept 0.6 V to 0.7 V, above the hold
+detector's trip point at ff, so the hold never engaged and the overshoot
+reached 1.22 to 1.25. EN low now pulls VCN, GMI and STU to VSS and the hold
+node to VDD, and the ``startup`` bench keeps a 2 us EN-low pulse.
+
+Large injectors slowed STU
+--------------------------
+Injectors of W 20 L 4 put 1.4 pF on STU, which then took 10 us to rise at ss.
+They are now L 1 (W 1 on VGP, W 2 on VCP), with the shorter pull-up chain.
+
+Cascodes lagging the mirror
+---------------------------
+With equal injectors, VCP lagged VGP in some mismatch samples at ss, the
+starved mirror let the core overshoot when the cascodes caught up, and the
+overshoot reached 1.175 with a supply peak of 19.5 uA. The VCP injector is now
+twice the VGP one, so the cascodes lead.
+
+Vias off their contacts in the SCM layout
+-----------------------------------------
+The first extraction of ``dentil_scm`` found 79 nets against the schematic's 10,
+with every source and drain of the W 8 L 3 units open. ``expr {$l / 2 + 0.145}``
+with ``l = 3`` divides integers in Tcl, so every via landed 0.5 um inside the
+contact column. Every half-value in the script now divides by ``2.0``.
+
+Every trim device drawn at the origin
+-------------------------------------
+The kit's ``_draw`` procedures draw at the origin of the cell being edited and
+ignore the box, so the first trim script stacked all 208 devices at (0, 0), and
+extraction found no pfet at all. Each device is now drawn once into a cell of its
+own and placed by instance. The generator also centres the whole outline, so a
+gate contact on one side moves the channel 0.18 um (pfet) or 0.155 um (nfet) off
+the placement point, which the script corrects.

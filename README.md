@@ -24,37 +24,67 @@ pfet_01v8.
 
 ## Results
 
-All figures come from the schematic netlists (junction areas and estimated wire
-loads, no layout yet), from `signoff run signoff/dentil.toml`. The worst
-corner of the three (tt 1.8 V 27 C, ss 1.62 V 0 C, ff 1.98 V 85 C) is given
-where a row holds at every corner.
+The specification's rows are judged by `signoff run signoff/dentil.toml` at
+three corners: tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 85 C, each with the
+supply and temperature that a row names. `dentil_scm` and `dentil_trim` are
+drawn, and in that run they are simulated from their Magic extraction
+(capacitance only), while the mirror, start-up and bank stay schematic with
+junction areas and estimated wire loads. The schematic column comes from the
+same configuration with the two `layout` keys taken out, run as
+`signoff run --only spec` on a scratch copy. Each cell gives the least and the
+greatest value over the corners where the row runs.
 
-| Row | Limit | Result | Corner of the result |
-|---|---|---|---|
-| Trimmed current error | 4% | 0.90% | ff, 1.8 V, 27 C |
-| Untrimmed current (code 16) | printed | 0.981 uA to 1.009 uA | ss to ff, 1.8 V, 27 C |
-| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.95% | ss, 1.8 V |
-| Line, 1.62 V to 1.98 V | 2% | 0.14% | ss, 0 C |
-| Compliance, 0.4 V to 1.5 V | 1% | 0.042% | ss, 1.62 V, 0 C |
-| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.55% | tt |
-| Start-up after a 10 us ramp to 1.62 V | 50 us | 23.3 us | ss, 0 C |
-| Supply current with eight sinks | 32 uA | 19.4 uA | tt |
-| Sink error at code 16 | 5% | 0.53% | tt |
-| Sink spread over column levels | 2% | 0.020% | ff |
-| Core loop gain | 0.9 | 0.51 | ss |
-| Model against transistors | 2% | not built | |
+| Row | Limit | Schematic | Extracted core | Corners |
+|---|---|---|---|---|
+| Trimmed current error | 4% | 0.52% to 0.90% | 0.52% to 0.90% | all three, 1.8 V, 27 C |
+| Untrimmed current (code 16) | printed | 0.981 uA to 1.009 uA | 0.981 uA to 1.009 uA | all three, 1.8 V, 27 C |
+| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.82% to 1.95% | 1.82% to 1.95% | all three, 1.8 V |
+| Line, 1.62 V to 1.98 V | 2% | 0.12% to 0.14% | 0.13% to 0.14% | all three |
+| Compliance, 0.4 V to 1.5 V | 1% | 0.042% | 0.042% | ss, 1.62 V, 0 C |
+| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.45% | 0.47% | tt |
+| Start-up after a 10 us ramp to 1.62 V | 50 us | 20.0 us to 24.4 us | 20.2 us to 24.7 us | all three |
+| Supply current with eight sinks | 32 uA | 19.6 uA | 19.6 uA | tt |
+| Sink error at code 16 | 5% | 0.53% | 0.53% | tt |
+| Sink spread over column levels | 2% | 0.010% to 0.020% | 0.010% to 0.020% | all three |
+| Core loop gain | 0.9 | 0.47 to 0.51 | 0.47 to 0.51 | all three |
+| Model against transistors | 2% | not built | not built | |
 
-The project adds its own rows for cases found in design review, all met in the
-same run:
+The project adds its own rows for cases found in design review, in the same
+runs:
 
-| Row | Limit | Result | Corner of the result |
-|---|---|---|---|
-| Sink current with EN low | 1 nA | 0.26 nA | ff, 1.62 V, 85 C |
-| Supply current with EN low | 100 nA | 1.5 nA | ff, 1.62 V, 85 C |
-| Ramp-phase current against a later restart | 2% | 0.00001% | tt, 1.62 V, 27 C |
-| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.018 mV | ff, 85 C |
-| SBS cascode drain-source voltage | 150 mV or more | 288 mV | ss, 1.62 V, 0 C |
-| Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | every corner |
+| Row | Limit | Schematic | Extracted core | Corners |
+|---|---|---|---|---|
+| Start overshoot, peak sink current over settled | 1.2 | 1.067 to 1.133 | 1.052 to 1.107 | all three, 1.62 V and 1.98 V |
+| Trimmed current error, 20 mismatch samples | 4% each | 0.21% to 1.84% | 0.44% to 1.70% | tt, 1.8 V, 27 C |
+| Untrimmed current, sigma of the same 20 samples | printed | 0.0223 uA | 0.0224 uA | tt, 1.8 V, 27 C |
+| Start-up, 20 mismatch samples | 50 us each | 23.3 us to 25.7 us | 22.7 us to 26.3 us | ss, 1.62 V, 0 C |
+| Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.27 nA | all three, 1.62 V |
+| Supply current with EN low | 100 nA | 0.32 nA to 0.61 nA | 0.33 nA to 0.62 nA | all three, 1.62 V |
+| Ramp-phase current against a later restart | 2% | 0 | 0 | all three, 1.62 V |
+| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.018 mV to 0.019 mV | all three |
+| SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
+| Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
+
+Mismatch spreads the untrimmed current by about 2.2% sigma and process by
+0.981 uA to 1.009 uA. On the extracted core the production trim returned codes
+15 to 18 over the three corners and the 20 samples at tt, and `make crossings`
+gave codes 14 to 18 over 20 samples at each of ss and ff on the schematic, out
+of the 0 to 31 range.
+
+Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
+`signoff/dentil_trim.toml`, in which signoff checks the layout against the
+kit's KLayout deck and Magic's full rules, matches it to its schematic, and
+simulates one row on the extracted cell with the other leaves as schematics.
+Both end `SIGNOFF PASS`.
+
+| Cell | Area | Wiring capacitance | Row | Limit | Extracted, over the three corners |
+|---|---|---|---|---|---|
+| `dentil_scm` | 2601 um2 (61.0 um x 42.6 um) | 268 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.982 uA to 1.027 uA |
+| `dentil_trim` | 18096 um2 (408.2 um x 44.3 um) | 1973 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.00005% to 0.0040% |
+
+The crossings of process, supply and temperature outside the three corners
+(sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
+in `doc/crossings.rst`.
 
 ## Ports
 
@@ -71,6 +101,42 @@ The subcircuit is `dentil` in `ip/dentil.spice`. The nominal sink current is
 of 2.5% at mid scale. Internal lines keep the names VGP, VCP, VGN, VCN and STU
 for probing.
 
+## Start-up and enable
+
+A weak pull-up feeds STU, a diode-connected node, while the core is off, and two
+injectors mirror that current (0.7 uA to 2 uA) out of VGP and VCP. As the core
+comes up, a sense device driven from GMI takes the pull-up current away, so the
+injection fades out rather than switching off. VGN is held at VSS until VCN is
+within about 90 mV of its settled level, so the bank never sees the injection.
+No start, from a supply ramp or from EN, lifts a sink above 1.2 times its
+settled current (the `start_overshoot` row). With EN low the start-up holds VGP
+and VCP at VDD and GMI, VGN and VCN at VSS, every sink carries under 1 nA, and
+raising EN starts the core as a supply ramp does.
+
+## Layout
+
+`dentil_scm` and `dentil_trim` hold the devices whose matching sets the current,
+and each is drawn by one Magic Tcl script in `layout/` from the kit's device
+generators. `make layout` writes their GDS into `build/layout/`; no GDS is
+committed.
+
+In `dentil_scm` the 27 units of W 8 L 3 (M3, M4, the SBS pair and its
+cascodes) fill three rows in common centroid about one centre, with the two SBS
+devices mirrored across both axes, M1 and M2 form a row of their own, and every
+row ends in dummies. In `dentil_trim` the 59 PMOS unit copies form one row
+mirrored about bit 0 at its centre, so that the units of every bit, the 24
+always-on units and the four cascode-bias copies all have their centroid there.
+The five master cells sit in a row with a dummy at each end. `dentil_scm` has a
+substrate ring with a tap strip between its rows, `dentil_trim` has n-well tap
+strips on VDD above and below its unit row and substrate taps on VSS, and every
+port is labelled on metal in the top cell.
+
+![dentil_scm](doc/dentil_scm.png)
+
+![dentil_trim](doc/dentil_trim.png)
+
+The pictures are drawn from the GDS by `doc/layout_png.py` (`make layout-png`).
+
 ## Trim
 
 The production tester measures the total current of the eight sinks at code 16,
@@ -82,7 +148,7 @@ IP on transistors at tt.
 
 ## Use
 
-The project needs ngspice, tclsh with tcllib, the sky130A PDK under
+The project needs ngspice, Magic, tclsh with tcllib, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design
 machines. signoff runs every bench at every corner and judges each figure
 against the specification. Its last line is the verdict, and only
@@ -90,19 +156,27 @@ against the specification. Its last line is the verdict, and only
 is listed in `signoff/pending`.
 
 ```
-make          # the whole IP at tt, 1.8 V, 27 C; prints the eight sink currents
-make test     # Tcl tests, then signoff run on every configuration in signoff/
+make             # the whole IP at tt, 1.8 V, 27 C; prints the eight sink currents
+make layout      # the two drawn cells, as GDS in build/layout/
+make test        # layouts, Tcl tests, then signoff run on every configuration in signoff/
+make crossings   # the crossing corners, outside CI (doc/crossings.rst)
+make layout-png  # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout Python module
 ```
 
-`.ci/run` installs the Debian packages it uses and then runs `make test`.
+`.ci/run` installs the Debian packages it uses and then runs `make test`, which
+took 3 min 41 s on eight cores in a clean clone. What is
+not built or not met yet is listed in `signoff/pending`, which `make test`
+prints: the real-number model, its row and its planted fault, and the
+datasheet.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
-| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`) and Tcl command benches (`trim`, `drift`, `loop`, `acm`) |
+| `layout/` | Magic Tcl scripts of the drawn cells `dentil_scm` and `dentil_trim` |
+| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, and `scm_core` and `trim_block` for the drawn cells) and Tcl command benches (`trim`, `drift`, `loop`, `acm`) |
 | `trim/` | the trim procedure, its table and the table's generator |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output |
-| `doc/` | design review and design failures |
+| `signoff/` | the locked limits, the configurations of the IP and of each drawn cell, the pending list, and under `crossings/` the runs outside CI |
+| `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output; `faults/` holds the planted faults |
+| `doc/` | design review, design failures, crossings, layout pictures and their script |
