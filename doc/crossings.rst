@@ -76,11 +76,7 @@ limits. The start-up rows run at the corner's own supply and not at 1.62 V.
 ``function_typical`` and ``supply_current`` are printed but gate nothing,
 because the specification holds them at typical, 1.8 V and 27 C only.
 
-``signoff/crossings/mismatch.toml`` runs the ``trim`` bench with 20 mismatch
-samples at ``ss_1v62_0C`` and ``ff_1v98_85C``, at 1.8 V and 27 C. CI samples
-``trimmed_current_mismatch`` and ``untrimmed_spread`` at typical only.
-
-Both configurations together take about 5 minutes of wall time with two cores
+The configuration takes about 4 minutes of wall time with two cores
 (``signoff run ... -j 2``).
 
 Results
@@ -209,26 +205,6 @@ printed digit after the ramp and after the restart. With EN low the start-up
 holds STU, GMI, VGN and VCN at VSS and VGP, VCP and its hold node at VDD, so
 both starts end in the same state.
 
-The mismatch figures below are made by
-``signoff run signoff/crossings/mismatch.toml``, 20 samples at each corner,
-every sample trimmed by ``trim::code`` from its own code-16 measurement. The
-sigma is the ``untrimmed_spread`` row. The typical corner is in CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, at 1.8 V and 27 C
-     - ``trimmed_current_mismatch``, worst sample (limit 4%)
-     - Untrimmed current, lowest to highest sample
-     - ``untrimmed_spread``, sigma
-     - Codes returned
-   * - ss
-     - 2.16%
-     - 0.947 uA to 1.035 uA
-     - 0.0220 uA
-     - 15 to 18
-   * - ff
-     - 1.83%
-     - 0.974 uA to 1.065 uA
-     - 0.0226 uA
-     - 14 to 17
+The mismatch samples of the trimmed current run in CI at all three signed-off
+corners (``trimmed_current_mismatch`` and ``untrimmed_spread`` in
+``signoff/dentil.toml``), so they are not repeated here.
