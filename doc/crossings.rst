@@ -65,8 +65,8 @@ capacitors, so the passive corner moves nothing. The mixed corners therefore run
 with typical passives, and the crossing of passives against transistors has no
 case here.
 
-Configurations
---------------
+Configuration
+-------------
 
 ``signoff/crossings/crossings.toml`` runs the ``function``, ``startup`` and
 ``compliance`` benches at the eight corners. A configuration cannot include the
@@ -75,9 +75,6 @@ locked limits, whose corners are fixed, so it restates the rows of
 limits. The start-up rows run at the corner's own supply and not at 1.62 V.
 ``function_typical`` and ``supply_current`` are printed but gate nothing,
 because the specification holds them at typical, 1.8 V and 27 C only.
-
-The configuration takes about 4 minutes of wall time with two cores
-(``signoff run ... -j 2``).
 
 Results
 -------

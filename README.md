@@ -55,8 +55,8 @@ runs:
 | Row | Limit | Schematic | Extracted core | Corners |
 |---|---|---|---|---|
 | Start overshoot, peak sink current over settled | 1.2 | 1.067 to 1.133 | 1.052 to 1.107 | all three, 1.62 V and 1.98 V |
-| Trimmed current error, 20 mismatch samples | 4% each | 0.21% to 1.84% | 0.44% to 1.70% | tt, 1.8 V, 27 C |
-| Untrimmed current, sigma of the same 20 samples | printed | 0.0223 uA | 0.0224 uA | tt, 1.8 V, 27 C |
+| Trimmed current error, 20 mismatch samples | 4% each | 0.21% to 2.16% | 0.44% to 2.56% | all three, 1.8 V, 27 C |
+| Untrimmed current, sigma of the same 20 samples | printed | 0.0220 uA to 0.0226 uA | 0.0220 uA to 0.0227 uA | all three, 1.8 V, 27 C |
 | Start-up, 20 mismatch samples | 50 us each | 23.3 us to 25.7 us | 22.7 us to 26.3 us | ss, 1.62 V, 0 C |
 | Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.27 nA | all three, 1.62 V |
 | Supply current with EN low | 100 nA | 0.32 nA to 0.61 nA | 0.33 nA to 0.62 nA | all three, 1.62 V |
@@ -65,11 +65,12 @@ runs:
 | SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
 | Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
 
-Mismatch spreads the untrimmed current by about 2.2% sigma and process by
-0.981 uA to 1.009 uA. On the extracted core the production trim returned codes
-15 to 18 over the three corners and the 20 samples at tt, and `make crossings`
-gave codes 14 to 18 over 20 samples at each of ss and ff on the schematic, out
-of the 0 to 31 range.
+The schematic figures of the two sampled trim rows at ss and ff come from an
+earlier scratch configuration that ran the same rows on the schematic at those
+two corners. Mismatch spreads the untrimmed current by about 2.2% sigma and
+process by 0.981 uA to 1.009 uA, and over the 60 samples of the extracted core
+it lay between 0.942 uA (ss) and 1.047 uA (ff). The production trim returned
+codes 14 to 18 there, out of the 0 to 31 range.
 
 Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
 `signoff/dentil_trim.toml`, in which signoff checks the layout against the
@@ -164,7 +165,7 @@ make layout-png  # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout 
 ```
 
 `.ci/run` installs the Debian packages it uses and then runs `make test`, which
-took 3 min 41 s on eight cores in a clean clone. What is
+took 4 min 24 s on eight cores in a clean clone. What is
 not built or not met yet is listed in `signoff/pending`, which `make test`
 prints: the real-number model, its row and its planted fault, and the
 datasheet.
