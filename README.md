@@ -65,9 +65,9 @@ runs:
 | SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
 | Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
 
-The schematic figures of the two sampled trim rows at ss and ff come from an
-earlier scratch configuration that ran the same rows on the schematic at those
-two corners. Mismatch spreads the untrimmed current by about 2.2% sigma and
+The schematic figures of the two sampled trim rows at ss and ff come from a
+separate `signoff run` of the same rows on the schematic at those two corners,
+made with `make crossings` before CI took them over. Mismatch spreads the untrimmed current by about 2.2% sigma and
 process by 0.981 uA to 1.009 uA, and over the 60 samples of the extracted core
 it lay between 0.942 uA (ss) and 1.047 uA (ff). The production trim returned
 codes 14 to 18 there, out of the 0 to 31 range.
