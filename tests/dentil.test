@@ -11,6 +11,15 @@ close [file tempfile scratch]
 file delete $scratch
 file mkdir $scratch
 
+# the trim_block deck types two entries of the trim table, which make table may renew
+test table-1 {trim_block holds the table's gains at codes 0 and 31} -body {
+    source [file join $root trim table.tcl]
+    set deck [spice::read_file [file join $root benches trim_block.sp]]
+    regexp -line {^\.csparam gain_low = (\S+)$} $deck -> low
+    regexp -line {^\.csparam gain_high = (\S+)$} $deck -> high
+    list [expr {$low == [dict get $::trim::table 0]}] [expr {$high == [dict get $::trim::table 31]}]
+} -result {1 1}
+
 # sink currents from a deck
 test sinks-1 {eight currents in sink order} -body {
     dentil::read_sinks [file join $cases sinks.dat]
