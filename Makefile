@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := ngspice tclsh magic $(SIGNOFF)
+TOOLS := ngspice tclsh magic iverilog vvp $(SIGNOFF)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := dentil_scm dentil_trim
 
@@ -43,3 +43,19 @@ clean:
 .PHONY: crossings
 crossings: tools
 	status=0; for config in signoff/crossings/*.toml; do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# datasheet plots in doc/, drawn by doc/plots.tcl from bench runs copied into build/plots/
+# every signoff sim empties its own run folder, so each corner's runs are copied out before the next
+PLOT_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_85C
+PLOT_BENCHES := line compliance startup model
+.PHONY: plots
+plots: tools layout-png
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	rm -rf build/plots
+	for bench in $(PLOT_BENCHES); do for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dentil.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p build/plots/$$bench && cp -R build/signoff/dentil.sim.$$bench/spec/$$bench/. build/plots/$$bench/ || exit 1; \
+	done; done
+	$(SIGNOFF) sim signoff/dentil.toml trim --corner tt_1v80_27C --samples 0
+	mkdir -p build/plots/trim && cp build/signoff/dentil.sim.trim/spec/values.csv build/plots/trim/
+	tclsh doc/plots.tcl build/plots

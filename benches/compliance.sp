@@ -33,10 +33,14 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(vsense0)
+.save i(vsense0) v(s0)
 
 .control
 tran 0.2u 650u
+
+* curve for the datasheet plot
+wrdata compliance.dat v(s0) i(vsense0)
+
 meas tran top max i(vsense0) from=150u to=650u
 meas tran bottom min i(vsense0) from=150u to=650u
 meas tran nominal find i(vsense0) at=422.727u

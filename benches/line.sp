@@ -31,10 +31,13 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense) v(xdut.xcore.xscm.xmi) v(xdut.xcore.xscm.xwi)
+.save i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense) v(xdut.xcore.xscm.xmi) v(xdut.xcore.xscm.xwi) v(vdd)
 
 .control
 tran 0.2u 650u
+
+* curve for the datasheet plot
+wrdata line.dat v(vdd) i(v.xcol0.vsense)
 
 * worst sink, peak to peak over the sweep in percent of its value at 1.8 V
 let change_pct = 0

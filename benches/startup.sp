@@ -33,10 +33,13 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(vip) i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense)
+.save i(vip) i(v.xcol0.vsense) i(v.xcol1.vsense) i(v.xcol2.vsense) i(v.xcol3.vsense) i(v.xcol4.vsense) i(v.xcol5.vsense) i(v.xcol6.vsense) i(v.xcol7.vsense) v(vdd) v(en)
 
 .control
 tran 0.1u 650u
+
+* curves for the datasheet plot
+wrdata startup.dat v(vdd) v(en) i(v.xcol0.vsense)
 
 * three phases: the ramp to 200 us, the restart from 350 us and the restart after the pulse from 502 us
 * settling is the last time a sink is outside 2% of its value at the end of its phase

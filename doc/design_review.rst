@@ -33,7 +33,8 @@ Plan review
      - blocks every row
      - S3/S4 = 6.5 (13 units over 2), solved from the ACM equations for a
        crossing at I_C = 1 uA.
-     - ``acm`` bench, ``spec:function_typical``
+     - ``acm`` bench, ``spec:function_typical``, and the sizing in the Core
+       section of the datasheet
    * - 3
      - A row with a lone maximum fails a negative figure, for instance a trimmed
        current 1.2% low printed as -1.2%.

@@ -131,3 +131,17 @@ extraction found no pfet at all. Each device is now drawn once into a cell of it
 own and placed by instance. The generator also centres the whole outline, so a
 gate contact on one side moves the channel 0.18 um (pfet) or 0.155 um (nfet) off
 the placement point, which the script corrects.
+
+Model that never started from time zero
+---------------------------------------
+The first model counted its start-up delay from an ``always @(supply_good, EN)``
+block. With the supply and EN already up at time zero the block was not yet
+waiting when ``supply_good`` left X, so the sinks stayed at the off current for
+good. The testbench's second instance, tied up from time zero, showed it. The
+block now does its work first and waits last.
+
+Trim gains generator took NaN
+-----------------------------
+``model/make_gains.tcl`` checked each gain with ``string is double`` and
+``gain <= 0``, which lets NaN and Inf through and would have written them into
+the model. It now accepts a plain decimal between 0 and 10 only.

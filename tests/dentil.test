@@ -63,9 +63,13 @@ test controls-2 {code 5 sets TRIM0 and TRIM2} -body {
     lmap line [lsearch -all -inline [dentil::controls 5] {xit* low *}] {lindex $line 0}
 } -result {xit0 xit2}
 
-test controls-3 {EN is always driven high} -body {
+test controls-3 {EN is driven high unless a bench drives it} -body {
     lsearch -inline [dentil::controls 0] {xien *}
 } -result {xien low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1}
+
+test controls-5 {a bench's own node drives the EN inverter} -body {
+    lsearch -inline [dentil::controls 0 enable] {xien *}
+} -result {xien enable 0 0 vdd vdd en sky130_fd_sc_hd__inv_1}
 
 test controls-4 {a code out of range fails} -body {
     dentil::controls 32

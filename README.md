@@ -47,7 +47,7 @@ greatest value over the corners where the row runs.
 | Sink error at code 16 | 5% | 0.53% | 0.53% | tt |
 | Sink spread over column levels | 2% | 0.010% to 0.020% | 0.010% to 0.020% | all three |
 | Core loop gain | 0.9 | 0.47 to 0.51 | 0.47 to 0.51 | all three |
-| Model against transistors | 2% | not built | not built | |
+| Model against transistors, trimmed, 10 C to 80 C | 2% | not run | 0.101% to 0.103% | all three, 1.8 V |
 
 The project adds its own rows for cases found in design review, in the same
 runs:
@@ -86,6 +86,56 @@ Both end `SIGNOFF PASS`.
 The crossings of process, supply and temperature outside the three corners
 (sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
 in `doc/crossings.rst`.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
+their least, typical and greatest values, the trim procedure, start-up and
+enable, the layout and notes for integration.
+
+## Model
+
+`model/dentil.sv` is a real-number SystemVerilog model of the whole IP for
+chip-level simulation in Icarus (`iverilog -g2012`). VDD and the temperature
+are real inputs, EN and TRIM0..TRIM4 logic inputs, and the eight sink currents
+real outputs in amperes. A running IP gives every sink
+
+```
+I = I_UNTRIMMED * r^(TEMP_EXPONENT + TEMP_CURVATURE * ln r) * (1 + SUPPLY_SLOPE * (VDD - 1.8)) * g(code) / g(16)
+```
+
+with r = T / 300.15 K and g the trim table. The power of T is the law of the
+specific current, mu phi_t^2, with an exponent that runs slowly with
+temperature because the mirrors' inversion levels move with the thresholds.
+The sinks carry I_OFF while EN is low, and until T_SUPPLY after the supply
+passes 1.62 V or T_ENABLE after EN rises. The gains are typed into
+`model/dentil_gains.svh` from `trim/table.tcl` by `model/make_gains.tcl`.
+
+The `model` bench (`benches/model.tcl`) measures the coefficients on the
+extracted core at each corner, writes them to `model.params` in its run folder,
+runs the model in Icarus with them at the code that the production trim
+returns, and compares its sinks with the transistors' at 10 C to 80 C, which
+are not among the fitting points. From `signoff sim signoff/dentil.toml model
+--corner CORNER --at vdd=1.8` (extracted core):
+
+| Coefficient | ss 0 C | tt 27 C | ff 85 C |
+|---|---|---|---|
+| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.98066 uA | 0.99483 uA | 1.0089 uA |
+| TEMP_EXPONENT | 0.0263 | 0.0230 | 0.0197 |
+| TEMP_CURVATURE | 0.451 | 0.451 | 0.451 |
+| SUPPLY_SLOPE | 0.143%/V | 0.151%/V | 0.159%/V |
+| I_OFF, at the corner's temperature | 0.34 nA | 0.37 nA | 0.42 nA |
+| T_SUPPLY, at the corner's temperature | 10.7 us | 9.8 us | 8.5 us |
+| T_ENABLE, at the corner's temperature | 11.8 us | 10.9 us | 9.8 us |
+| production code | 17 | 16 | 16 |
+| model against transistors, 10 C to 80 C | 0.101% | 0.102% | 0.103% |
+
+The model's defaults are the tt column. `tests/model.test` runs the
+self-checking testbench `model/dentil_tb.sv` in Icarus: EN low, every code
+against the trim table, the temperature and supply laws, both start-up delays
+and their restart, and a NaN on every sink for an unknown EN or trim bit.
+
+The IP has no logic of its own. EN and the trim bits are static pins driven by
+the sensor's registers, so the project has no logic bench, reset test or
+OpenROAD flow.
 
 ## Ports
 
@@ -149,7 +199,7 @@ IP on transistors at tt.
 
 ## Use
 
-The project needs ngspice, Magic, tclsh with tcllib, the sky130A PDK under
+The project needs ngspice, Magic, Icarus Verilog, tclsh with tcllib, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design
 machines. signoff runs every bench at every corner and judges each figure
 against the specification. Its last line is the verdict, and only
@@ -162,6 +212,7 @@ make layout      # the two drawn cells, as GDS in build/layout/
 make test        # layouts, Tcl tests, then signoff run on every configuration in signoff/
 make crossings   # the crossing corners, outside CI (doc/crossings.rst)
 make layout-png  # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout Python module
+make plots       # the datasheet's plots in doc/, from bench runs at the three corners
 ```
 
 `.ci/run` installs the Debian packages it uses and then runs `make test`, which
@@ -176,8 +227,9 @@ datasheet.
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
 | `layout/` | Magic Tcl scripts of the drawn cells `dentil_scm` and `dentil_trim` |
-| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, and `scm_core` and `trim_block` for the drawn cells) and Tcl command benches (`trim`, `drift`, `loop`, `acm`) |
+| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
+| `model/` | the real-number model, its trim gains and their generator, and its testbench |
 | `signoff/` | the locked limits, the configurations of the IP and of each drawn cell, the pending list, and under `crossings/` the runs outside CI |
 | `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output; `faults/` holds the planted faults |
-| `doc/` | design review, design failures, crossings, layout pictures and their script |
+| `doc/` | datasheet, design review, design failures, crossings, plots and layout pictures with their scripts |
