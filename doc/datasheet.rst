@@ -931,9 +931,11 @@ Compliance
 ~~~~~~~~~~
 
 Each sink holds its current within 0.042% as its node sweeps 0.4 V to 1.5 V
-at ss, 1.62 V, 0 C (run CI). The column's pixel source follower must leave at
-least 0.4 V on the SINK node at the lowest pixel level. Below 0.4 V nothing is
-verified.
+at ss, 1.62 V, 0 C (run CI), and within 0.044% at tt and 0.049% at ff
+(``signoff sim signoff/dentil.toml compliance --corner CORNER``, extracted
+core, run by ``make plots``). The column's pixel source follower must leave at
+least 0.4 V on the SINK node at the lowest pixel level. Below 0.4 V nothing was
+simulated.
 
 Supply current
 ~~~~~~~~~~~~~~

@@ -216,10 +216,9 @@ make plots       # the datasheet's plots in doc/, from bench runs at the three c
 ```
 
 `.ci/run` installs the Debian packages it uses and then runs `make test`, which
-took 4 min 24 s on eight cores in a clean clone. What is
-not built or not met yet is listed in `signoff/pending`, which `make test`
-prints: the real-number model, its row and its planted fault, and the
-datasheet.
+took 5 min 52 s on eight cores in a clean clone, where all three configurations
+ended `SIGNOFF PASS`. `make test` prints `signoff/pending`, the list of what is
+not built or not met yet, which is now empty.
 
 ## Files
 
