@@ -9,11 +9,20 @@ set vdd_min 1.62
 set fit_temps {0 27 85}
 set compare_temps {10 20 40 50 60 70 80}
 
+# sinks by code and temperature; a production code of 16 reuses the fitting runs
+proc sinks_at {code temp} {
+    global runs vdd
+    if {![dict exists $runs $code $temp]} {
+        dict set runs $code $temp [dentil::sinks sinks_${code}_$temp $code $vdd $temp]
+    }
+    return [dict get $runs $code $temp]
+}
+
 # untrimmed core at three temperatures; the 27 C run is the tester's too
 lassign [dentil::trim_code $vdd 27] code untrimmed
-dict set fit 27 [dentil::mean $untrimmed]
-foreach temp {0 85} {
-    dict set fit $temp [dentil::mean [dentil::sinks fit_$temp 16 $vdd $temp]]
+dict set runs 16 27 $untrimmed
+foreach temp $fit_temps {
+    dict set fit $temp [dentil::mean [sinks_at 16 $temp]]
 }
 lassign [model::temperature_law $fit] exponent curvature
 
@@ -27,17 +36,15 @@ set slope [model::supply_slope 1.62 $at_supply(1.62) 1.98 $at_supply(1.98) [dict
 if {$vdd < $vdd_min} {
     error "the model bench needs a supply of at least $vdd_min V, not $vdd V"
 }
-set saves {}
 set vectors {}
 for {set sink 0} {$sink < 8} {incr sink} {
-    lappend saves "i(v.xcol$sink.vsense)"
     lappend vectors "i(v.xcol$sink.vsense)"
 }
 set body [join [list \
     "venable enable_drive 0 pwl(0 0 200u 0 200.1u $vdd 300u $vdd 300.1u 0)" \
     "renable enable_drive enable 1k" \
     "xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil" \
-    ".save [join $saves]"] "\n"]
+    ".save [join $vectors]"] "\n"]
 set control [list "tran 0.1u 400u" "wrdata startup.dat [join $vectors]"]
 spice::run startup [dentil::bench_deck "model: supply ramp and EN restart" $corner_temp \
     "pwl(0 0 10u $vdd)" 16 $body $control enable] -expect startup.dat
@@ -74,7 +81,7 @@ set sweep [model::run_icarus $root $directory [model::read_params $params_path] 
 
 # transistors at the production code
 foreach temp $all_temps {
-    dict set transistors $temp [dentil::sinks trimmed_$temp $code $vdd $temp]
+    dict set transistors $temp [sinks_at $code $temp]
 }
 set compared [dict filter $transistors script {temp values} {expr {$temp ni $fit_temps}}]
 set fitted [dict filter $transistors script {temp values} {expr {$temp in $fit_temps}}]

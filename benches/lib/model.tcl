@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package provide dentil::model 1.0
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval model {
     variable nominal_k 300.15
@@ -86,9 +87,7 @@ proc model::supply_slope {low_v low_a high_v high_a nominal_a} {
 # time from START until the signal last lay outside TOLERANCE of its value at
 # END, the last sample up to END
 proc model::settle_time {times values start end tolerance} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        Fail "settling needs equal lists of two or more times and values"
-    }
+    Samples $times $values
     set start [Number start $start]
     set end [Number end $end]
     set tolerance [Positive tolerance $tolerance]
@@ -96,14 +95,7 @@ proc model::settle_time {times values start end tolerance} {
         Fail "the settling window ends at $end, not after its start $start"
     }
     set final ""
-    set previous -Inf
     foreach time $times value $values {
-        set time [Number time $time]
-        set value [Number value $value]
-        if {$time < $previous} {
-            Fail "times go backwards at $time"
-        }
-        set previous $time
         if {$time <= $end} {
             set final $value
             set final_time $time
@@ -133,9 +125,7 @@ proc model::write_params {path params} {
         }
         lappend lines [format "%s %.9g" $name [Number $name [dict get $params $name]]]
     }
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    spice::write_file $path "[join $lines \n]\n"
 }
 
 proc model::read_params {path} {
@@ -143,9 +133,7 @@ proc model::read_params {path} {
     if {![file isfile $path]} {
         Fail "$path: no such file"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_file $path]
     set params {}
     set number 0
     foreach line [split $text "\n"] {
@@ -294,11 +282,8 @@ proc model::run_icarus {root directory params code vdd temps} {
     }
     lappend flags -Pmodel_sweep.CODE=$code -Pmodel_sweep.VDD=[Number supply $vdd]
     set temps_path [file join $directory temps.txt]
-    set channel [open $temps_path w]
-    foreach temp $temps {
-        puts $channel [Number temperature $temp]
-    }
-    close $channel
+    set lines [lmap temp $temps {Number temperature $temp}]
+    spice::write_file $temps_path "[join $lines \n]\n"
     set binary [file join $directory model_sweep.vvp]
     file delete -force $binary
     if {[catch {exec iverilog -g2012 -I [file join $root model] -o $binary {*}$flags \
