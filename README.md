@@ -216,7 +216,7 @@ make plots       # the datasheet's plots in doc/, from bench runs at the three c
 ```
 
 `.ci/run` installs the Debian packages it uses and then runs `make test`, which
-took 5 min 52 s on eight cores in a clean clone, where all three configurations
+took 6 min 38 s on eight cores in a clean clone, where all three configurations
 ended `SIGNOFF PASS`. `make test` prints `signoff/pending`, the list of what is
 not built or not met yet, which is now empty.
 
