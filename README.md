@@ -216,8 +216,9 @@ make plots       # the datasheet's plots in doc/, from bench runs at the three c
 ```
 
 `.ci/run` installs the Debian packages it uses and then runs `make test`, which
-took 6 min 38 s on eight cores in a clean clone, where all three configurations
-ended `SIGNOFF PASS`. `make test` prints `signoff/pending`, the list of what is
+took 6 min 38 s on eight cores in a clean clone, and 28 min 47 s when the same
+clean clone was held to two cores (`taskset -c 0,1 bash .ci/run`). All three
+configurations ended `SIGNOFF PASS` in both runs. `make test` prints `signoff/pending`, the list of what is
 not built or not met yet, which is now empty.
 
 ## Files
