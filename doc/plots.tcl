@@ -55,6 +55,20 @@ proc read_wrdata {path vectors} {
     return $table
 }
 
+# the lines after a header line that must match HEADER
+proc read_lines {path header} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne $header} {
+        fail "$path: first line is not \"$header\""
+    }
+    return [lrange $lines 1 end]
+}
+
 proc window {path table start stop} {
     set kept {}
     foreach row $table {
@@ -118,21 +132,13 @@ proc plot_temperature {runs target} {
     set plots {}
     foreach corner $corners {
         set path [file join [run_folder $runs model ${corner}_vdd_1.8] model_curve.dat]
-        if {![file isfile $path]} {
-            fail "$path: no such file"
-        }
-        set channel [open $path r]
-        set lines [split [string trimright [read $channel] "\n"] "\n"]
-        close $channel
-        if {[lindex $lines 0] ne "# temp_c transistors_a model_a fit"} {
-            fail "$path: first line is not \"# temp_c transistors_a model_a fit\""
-        }
+        set lines [read_lines $path "# temp_c transistors_a model_a fit"]
         set model {}
         set fitted {}
         set compared {}
         set temps {}
         set number 1
-        foreach line [lrange $lines 1 end] {
+        foreach line $lines {
             incr number
             set fields [regexp -all -inline {\S+} $line]
             if {[llength $fields] != 4} {
@@ -249,17 +255,8 @@ proc plot_trim {runs target} {
     set gains [trim::CheckTable [trim::DefaultTable]]
 
     set path [file join $runs trim values.csv]
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] "\n"] "\n"]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$path: first line is not the signoff values header"
-    }
     set found {}
-    foreach line [lrange $lines 1 end] {
+    foreach line [read_lines $path row,where,value,unit,netlist] {
         set fields [split $line ,]
         if {[llength $fields] != 5} {
             fail "$path: line \"$line\" does not have five fields"
