@@ -6,7 +6,8 @@ LAYOUTS := dentil_scm dentil_trim
 
 .PHONY: all test tools table layout layout-png clean
 
-all: tools
+# the drawn cells are simulated from their extraction, so their GDS comes first
+all: tools layout
 	$(SIGNOFF) sim signoff/dentil.toml function --corner tt_1v80_27C --samples 0
 
 test: tools layout
