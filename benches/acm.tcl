@@ -5,7 +5,7 @@ source [file join $library acm.tcl]
 
 # devices of the design, W and L in um
 set devices {
-    scm_mi  {type nfet_01v8 w 4.3 l 10}
+    scm_mi  {type nfet_01v8 w 4.3 l 20}
     scm_wi  {type nfet_01v8 w 8   l 3}
     sink    {type nfet_01v8 w 9   l 18}
     mirror  {type pfet_01v8 w 4   l 5}

@@ -94,7 +94,7 @@ xccs7 VCS VCP PCS VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps
 * and gives xncp1 95 mV of saturation margin, both about 0.1 V above vdsat
 xpcp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* NMOS copy of I_C: three M2 devices in series on GMI act as one of 3 L, and M2 carries 3 I_C in ACM
+* NMOS copy of I_C: three devices of M2's aspect ratio in series on GMI give a third of its ratio, and M2 carries 3 I_C in ACM
 xncp1 VCP GMI NCP1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp2 NCP1 GMI NCP2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp3 NCP2 GMI VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
