@@ -145,3 +145,19 @@ Trim gains generator took NaN
 ``model/make_gains.tcl`` checked each gain with ``string is double`` and
 ``gain <= 0``, which lets NaN and Inf through and would have written them into
 the model. It now accepts a plain decimal between 0 and 10 only.
+
+SCM core current low with wire resistance
+-----------------------------------------
+The first drawn ``dentil_scm`` took every net to one bus on its right-hand
+side and drew M1 and M2 as single units side by side. Extracted with wire
+resistance, it gave 0.987 uA (tt), 0.974 uA (ss) and 1.020 uA (ff), which is
+0.64% to 0.81% below the capacitance-only extraction and close to the row's
+0.97 uA. The run was ``signoff run signoff/dentil_scm_rc.toml --only spec -j 2``,
+where that file is a scratch copy of ``signoff/dentil_scm.toml`` with
+``parasitics = "rc"`` on its cell and no fault. Magic gives each source and
+drain of a W 4.3 unit about 95 ohm, the single M2 carried 2 I_C through it,
+and the SBS sources on XMI reached M2 only through that one bus.
+M1 and M2 are now two units each, VSS, XMI and XWI run to buses on both sides
+of every row, and VSS is labelled at the middle of both of its buses. The same
+run now gives 0.994 uA (tt), 0.981 uA (ss) and 1.025 uA (ff), 0.27% to 0.34%
+below capacitance only.

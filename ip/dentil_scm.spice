@@ -5,7 +5,7 @@
 
 * moderate-inversion scm, M1 over M2, equal aspect ratio 0.43, i_f1 near 8 at I_C
 * M2 carries 2 I_C, so its middle node XMI sits near 3 phi_t; both in bin 17 (W 3 to 5, L over 8)
-* each is two parallel units of W 4.3 L 20, cross-coupled in the layout
+* each is two parallel units of W 4.3 L 20 for the cross-coupled layout, L doubled to keep the ratio and the bin
 xm1a GMI GMI XMI VSS sky130_fd_pr__nfet_01v8 w=4.3 l=20 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xm1b GMI GMI XMI VSS sky130_fd_pr__nfet_01v8 w=4.3 l=20 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xm2a XMI GMI VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=20 ad=1.247 as=1.247 pd=9.18 ps=9.18
