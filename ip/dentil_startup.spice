@@ -30,7 +30,7 @@ xinj2 VCP STU VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * VGN hold, released once VCN is within about 90 mV of its settled level
 * with VCN low the master's cascode starves, VGN runs high and every sink overshoots when VCN recovers.
-* xhn matches the VCN diode of the trim block at a fifth of its current, xhf latches the release.
+* xhn matches one of the four VCN diodes of the trim block at a fifth of its current, xhf latches the release.
 xhp HLD VGP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhn HLD VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xhf HLD VGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -78,15 +78,31 @@ xu50 VDD VGP VCP on4 VGN dentil_trim_unit
 xu55 VDD VGP VCP on4 VGN dentil_trim_unit
 xu58 VDD VGP VCP on4 VGN dentil_trim_unit
 
-* cascode bias, four copies into one diode
+* cascode bias, sixteen copies into four equal diodes
 * VCN sits about 0.22 v above VGN, so these switches drop only 79 mv to 147 mv over the corners.
 * their cascode nodes stay within 8 mv of those of the copies into VGN, so the copy current is the same.
 xu7 VDD VGP VCP VSS VCN dentil_trim_unit
 xu22 VDD VGP VCP VSS VCN dentil_trim_unit
 xu38 VDD VGP VCP VSS VCN dentil_trim_unit
 xu53 VDD VGP VCP VSS VCN dentil_trim_unit
-* w=0.9 l=20 runs in strong inversion at 0.5 ua and holds the sinks at vds 0.21 v to 0.27 v over codes and corners
+* 2 ua in all, so that VCN charges its 18 pf of line capacitors in about 5 us of the start-up
+xb1 VDD VGP VCP VSS VCN dentil_trim_unit
+xb2 VDD VGP VCP VSS VCN dentil_trim_unit
+xb3 VDD VGP VCP VSS VCN dentil_trim_unit
+xb4 VDD VGP VCP VSS VCN dentil_trim_unit
+xb5 VDD VGP VCP VSS VCN dentil_trim_unit
+xb6 VDD VGP VCP VSS VCN dentil_trim_unit
+xb7 VDD VGP VCP VSS VCN dentil_trim_unit
+xb8 VDD VGP VCP VSS VCN dentil_trim_unit
+xb9 VDD VGP VCP VSS VCN dentil_trim_unit
+xb10 VDD VGP VCP VSS VCN dentil_trim_unit
+xb11 VDD VGP VCP VSS VCN dentil_trim_unit
+xb12 VDD VGP VCP VSS VCN dentil_trim_unit
+* each w=0.9 l=20 runs in strong inversion at 0.5 ua and holds the sinks at vds 0.21 v to 0.27 v over codes and corners
 xdn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xdn2 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xdn3 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xdn4 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * switch drivers, long channels for low leakage as the code is static
 xip0 on0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
