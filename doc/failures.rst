@@ -152,13 +152,13 @@ The first gate-line repair put 18 pF of nfet capacitance and 2 uA of diode
 current on VCN and nothing on VGN. ``signoff sim signoff/dentil.toml
 column_step --corner ss_1v62_0C --schematic`` on that copy gave a deviation of
 9.4% and a settling time of 1.47 us. The pixel gates at 0.9 V pull the seven
-stepping columns to 0.17 V at ss, below the sinks' 0.4 V compliance, so their sinks
-leave saturation and their gates draw about 50 fC from VGN, which then had only
-the 12 pF of the sink and master gates. VGN moved by 5.5 mV, and 1 mV of VGN is
-1.7% of a sink at ss, 0 C. With 32 pF added on VGN the same run gave 2.4% and
-1.53 us, because the dip while the columns were still falling took SINK0 1.28%
-low about 1 us after the step. VGN now carries 87 pF, and the same run gives
-2.6% and 0.06 us with the falling step at most 0.74% away.
+stepping columns to 0.17 V at ss, below the sinks' 0.4 V compliance, so their
+sinks leave saturation and their gates draw about 50 fC from VGN, which then
+had only the 12 pF of the sink and master gates. VGN moved by 5.5 mV, and 1 mV
+of VGN is 1.7% of a sink at ss, 0 C. With 32 pF added on VGN the same run gave
+2.4% and 1.53 us, because the dip while the columns were still falling took
+SINK0 1.28% low about 1 us after the step. VGN now carries 87 pF, and the same
+run gives 2.6% and 0.06 us with the falling step at most 0.74% away.
 
 VCN diode widened instead of repeated
 -------------------------------------
