@@ -173,8 +173,9 @@ sinks leave saturation and their gates draw about 50 fC from VGN, which then
 had only the 12 pF of the sink and master gates. VGN moved by 5.5 mV, and 1 mV
 of VGN is 1.7% of a sink at ss, 0 C. With 32 pF added on VGN the same run gave
 2.4% and 1.53 us, because the dip while the columns were still falling took
-SINK0 1.28% low about 1 us after the step. VGN now carries 87 pF, and the same
-run gives 2.6% and 0.06 us with the falling step at most 0.74% away.
+SINK0 1.28% low about 1 us after the step. With 87 pF on VGN the same run gave
+2.6% and 0.06 us, with the falling step at most 0.74% away, but see the next
+note but one.
 
 VCN diode widened instead of repeated
 -------------------------------------
@@ -186,3 +187,20 @@ higher threshold. The sinks would have lost 38 mV of drain voltage, and the
 hold detector, still a W 0.9 copy, would have released VGN at another distance
 from the settled level. The diode is now four equal W 0.9 L 20 devices, each at
 0.5 uA as before.
+
+87 pF on VGN against a code change
+----------------------------------
+With 87 pF on VGN the master, whose transconductance is 40 uS to 100 uS over
+the codes, needed 7.8 us at ss to bring a sink within 1% after a code change
+(``signoff sim signoff/dentil.toml trim_step --corner ss_1v62_0C
+--schematic`` on a scratch copy holding both repairs), against 5 us allowed.
+A capacitor small enough for the code change (about 30 pF) left the row change
+out of its 0.5 us. Each sink's gate is now fed from VGN through its own long
+nfet (W 0.42 L 12), so that a sink pulled out of saturation takes its gate
+charge through that filter over about a microsecond, which the master absorbs,
+and VGN keeps one 11 pF capacitor. The same two runs then gave 3.3 us and
+2.8% with 0.04 us at ss. The filter gates were first tied to VDD, and a
+50 mV supply step in 10 ns then moved SINK0 by 2.9% against 1.4% before the
+repair (a scratch deck of the column_step bench with a supply step instead of
+the row change, tt). Their gate line VRG now reaches VDD through a long pfet
+into 1.7 pF, and the same step moves SINK0 by 0.75%.

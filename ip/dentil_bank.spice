@@ -1,38 +1,48 @@
-.subckt dentil_bank VSS VGN VCN SINK0 SINK1 SINK2 SINK3 SINK4 SINK5 SINK6 SINK7
+.subckt dentil_bank VDD VSS VGN VCN SINK0 SINK1 SINK2 SINK3 SINK4 SINK5 SINK6 SINK7
 
 * column sinks
 * sink w=9 l=18 at i_f near 7 (gm/i near 14 /v) with 162 um2 of gate, for a pair sigma near 0.55 %
 * cascode w=9 l=5 in moderate inversion, holding the current within 0.1 % down to 0.3 v at ss 0 c
-xmn0 n0 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn0 n0 GN0 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn0 SINK0 VCN n0 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn1 n1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn1 n1 GN1 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn1 SINK1 VCN n1 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn2 n2 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn2 n2 GN2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn2 SINK2 VCN n2 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn3 n3 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn3 n3 GN3 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn3 SINK3 VCN n3 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn4 n4 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn4 n4 GN4 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn4 SINK4 VCN n4 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn5 n5 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn5 n5 GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn5 SINK5 VCN n5 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn6 n6 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn6 n6 GN6 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn6 SINK6 VCN n6 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn7 n7 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmn7 n7 GN7 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcn7 SINK7 VCN n7 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* gate line capacitors, one of each beside every sink, with the channel on VSS to keep supply ripple off the lines
-* seven columns falling below 0.4 v take their sinks out of saturation, and their gates then draw about 50 fc from VGN.
-* 87 pf keeps that dip near 0.6 mv, under 0.8 % of the eighth sink at ss 0 c where the settling band is 1 %.
-* nmos in inversion is used because VGN holds these channels at the sinks' own inversion level at every corner
-* (10.7 pf to 11.0 pf each), and it takes 13 % (ff) to 35 % (ss) less charge at start-up than an accumulation-mode pfet.
-xdg0 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg1 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg2 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg3 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg4 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg5 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg6 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdg7 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* sink gate filters, w=0.42 l=12 of 0.21 mohm (ff) to 0.66 mohm (ss) against each sink's own gate
+* a column pulled below 0.4 v takes its sink out of saturation, and that sink's gate then draws its
+* share of about 50 fc. the filter makes that charge reach VGN over a microsecond, where the master
+* absorbs it, and keeps what is left of it off the other sinks. a plain capacitor on VGN would need
+* about 90 pf for the same, and the trim code would then take 7 us to 9 us to settle.
+xrg0 VGN VRG GN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg1 VGN VRG GN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg2 VGN VRG GN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg3 VGN VRG GN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg4 VGN VRG GN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg5 VGN VRG GN5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg6 VGN VRG GN6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg7 VGN VRG GN7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* filter gate line, VDD through a long pfet into 1.7 pf, so that supply steps do not reach the
+* sink gates through the filters' gate capacitance (a 50 mv step moved a sink 2.9 % with VRG on VDD)
+xrf VRG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xcf VSS VRG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VGN capacitor, 11 pf, which halves the part of the row-change dip that the filters pass
+* and costs 0.9 us of the settling after a code change
+xdg VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
 * the seven cascodes return their channel charge to VCN as their columns rise again, and 18 pf holds that kick
 * near 13 mv (the eighth sink 2.6 % high at ss 0 c) while VCN still charges in about 5 us at start-up
 xdc0 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
