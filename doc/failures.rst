@@ -190,8 +190,7 @@ from the settled level. The diode is now four equal W 0.9 L 20 devices, each at
 
 87 pF on VGN against a code change
 ----------------------------------
-With 87 pF on VGN the master, whose transconductance is 40 uS to 100 uS over
-the codes, needed 7.8 us at ss to bring a sink within 1% after a code change
+With 87 pF on VGN the master needed 7.8 us at ss to bring a sink within 1% after a code change
 (``signoff sim signoff/dentil.toml trim_step --corner ss_1v62_0C
 --schematic`` on a scratch copy holding both repairs), against 5 us allowed.
 A capacitor small enough for the code change (about 30 pF) left the row change
