@@ -145,3 +145,44 @@ Trim gains generator took NaN
 ``model/make_gains.tcl`` checked each gain with ``string is double`` and
 ``gain <= 0``, which lets NaN and Inf through and would have written them into
 the model. It now accepts a plain decimal between 0 and 10 only.
+
+Trim change kicked every sink
+-----------------------------
+A switched trim unit whose bit was clear was cut off by its series switch, so
+its mirror and cascode sat in deep triode with full channels, and a code change
+while running emptied that charge into VGP, VCP, VGN and VCN. Each switched unit
+now has a second switch into VSS and always carries its current. The first cut
+drove the two switches from cross-coupled nor gates of L 0.6 with edges of a few
+nanoseconds. ``signoff sim signoff/dentil.toml trim_step --schematic`` (then with
+0.1 us steps and 14 us codes) read an undershoot of 0.69, 0.78 and 0.65 at tt,
+ss and ff, all at the change from code 0 to 31. Two effects added up. The input
+devices of the nor gates pushed the held-low switch gate up to 0.14 V below
+VSS, and the cascode drain followed it. A fast move of VGN also shows at every
+sink pin, because the sink takes part of its gate charge from its drain.
+
+Starved drivers out of step
+---------------------------
+The next drivers limited each nor gate with a current-starved device between
+its logic device and the rail. Plain ngspice runs of the tt trim_step deck
+showed two faults. The starve device's drain swung with every edge and kicked
+the shared bias line by up to 70 mV, so the edges ran several times faster than
+sized. The bits also moved out of step, and the change from code 15 to 16 rose
+to 1.12 (1.34 with logic devices scaled to the bit, whose channel charge pulled
+the switch gate down as the trim pin rose). The starve device now sits at the
+switch gate itself, its width scaled to the bit, with plain short logic devices
+behind it, and the bias lines need no capacitor.
+
+Coarse time steps hid the dip at the pin
+----------------------------------------
+With ideal switch gates in a plain ngspice run of the tt deck, the change from
+code 0 to 31 read 0.947 at 20 ns steps and 0.894 at 2 ns, and the final design
+read 0.970 and 0.958. The dip lasts about 100 ns, and larger steps smooth it
+away. The ``trim_step`` bench runs at 5 ns steps, which read 0.959 (tt).
+
+Dump switch narrowed to cancel its offset
+-----------------------------------------
+A unit's cascode drain sits 7.2 mV to 8.0 mV lower into the dump than into VGN
+(``trim_step`` at the three corners), because the dump switch has 1 V across it
+against 0.35 V. A dump switch of W 3.2 brought this to 3.2 mV at tt but lowered
+the undershoot to 0.941, because the two switches no longer share a unit's
+current equally while both conduct. Both switches stay W 4 L 0.4.
