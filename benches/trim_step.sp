@@ -8,9 +8,9 @@ dentil trim_step: trim code changed while the IP runs, every sink sensed at its 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vip vdd vddip 0
 
-* codes 15, 16, 15, 16, 24, 0, 31 and 0, changed at 40 us and then every 12 us
+* codes 15, 16, 15, 16, 24, 0, 31 and 0, changed at 60 us, after the start-up row's 50 us, and then every 10 us
 * a set bit drives its kit inverter's input low, with 5 ns edges
-.param t1=40u t2=52u t3=64u t4=76u t5=88u t6=100u t7=112u edge=5n
+.param t1=60u t2=70u t3=80u t4=90u t5=100u t6=110u t7=120u edge=5n
 vb0 b0 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd})
 vb3 b3 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t3} 0 {t3+edge} {vdd} {t4} {vdd} {t4+edge} 0 {t5} 0 {t5+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd})
 vb4 b4 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0 {t5} 0 {t5+edge} {vdd} {t6} {vdd} {t6+edge} 0 {t7} 0 {t7+edge} {vdd})
@@ -52,15 +52,15 @@ xcol7 s7 vdd g7 column
 
 .control
 * steps of 5 ns at most, because coarser steps smooth away the dip that a fast move of VGN leaves at the pins
-tran 5n 124u
+tran 5n 130u
 
 * settled value of each code, averaged over the last 2 us of its interval
 let starts = vector(8)
 let ends = vector(8)
 let interval = 0
 while interval < 8
-  let starts[interval] = 28u + interval * 12u
-  let ends[interval] = 40u + interval * 12u
+  let starts[interval] = 50u + interval * 10u
+  let ends[interval] = 60u + interval * 10u
   let interval = interval + 1
 end
 let starts[0] = 0
@@ -102,10 +102,10 @@ while sink < 8
 end
 
 * cascode drain of a bit 4 unit and of the bit 0 unit, feeding VGN in one code and the dump in the other
-meas tran bit4_code15 avg v(xdut.xtrim.xu2.c) from=38u to=40u
-meas tran bit4_code16 avg v(xdut.xtrim.xu2.c) from=50u to=52u
-meas tran bit0_code15 avg v(xdut.xtrim.xu30.c) from=38u to=40u
-meas tran bit0_code16 avg v(xdut.xtrim.xu30.c) from=50u to=52u
+meas tran bit4_code15 avg v(xdut.xtrim.xu2.c) from=58u to=60u
+meas tran bit4_code16 avg v(xdut.xtrim.xu2.c) from=68u to=70u
+meas tran bit0_code15 avg v(xdut.xtrim.xu30.c) from=58u to=60u
+meas tran bit0_code16 avg v(xdut.xtrim.xu30.c) from=68u to=70u
 let dump_offset_mv = max(abs(bit4_code16 - bit4_code15), abs(bit0_code15 - bit0_code16)) * 1e3
 
 print overshoot
