@@ -1,68 +1,145 @@
-# unit row, left to right, mirror-symmetric about slot 30
-# a always on, b cascode bias, 0 to 4 trim bit, d dummy
-set slots {
-    d a 4 a 3 4 a b 2 a 4 a 3 4 a 1 a 4 a 3 4 a b 2 a 4 a 3 4 a
-    0
-    a 4 3 a 4 a 2 b a 4 3 a 4 a 1 a 4 3 a 4 a 2 b a 4 3 a 4 a d
+# unit columns of the upper row from the centre outwards, mirrored to the left
+# a always on, v copy into VCN, 0 to 4 trim bit, d dummy
+# the lower row is the upper one turned by 180 degrees about the centre, so
+# every set has its centroid there. Bit 1 has a dummy at its mirrored place
+# in each row, and bit 0 sits alone in the centre column of the upper row.
+set outward {a 4 v a 3 4 a v a 1 2 4 v a 3 4 v a}
+set upper {d}
+foreach kind [lreverse $outward] {
+    lappend upper [expr {$kind eq "1" ? "d" : $kind}]
 }
+lappend upper 0 {*}$outward d
+set lower [lreplace $upper 19 19 d]
 
-# master row, d dummy, m sink cell
-set masters {d m m m m m d}
-
-# channel centres
+# unit rows, heights from the centre line of the upper row
 set pitch 6.4
-set row_mirror 0.0
-set row_cascode -5.0
-set row_switch -10.6
-set row_master_cascode -24.8
-set row_sink -34.675
-set row_diode -20.75
-set row_driver_p -10.6
-set row_driver_n -20.6
-set master_pitch 19.4
-set master_right 376.0
-set diode_x 238.0
-set driver_left -14.8
-set driver_pitch 2.2
-
-# metal 2 tracks, each over a row of gate contacts or between rows
-set track_vgp 2.32
-set track_vcp -2.68
-set track_vgn -7.6
-set track_vcn -8.2
-set track_gate(a) -13.6
-set track_gate(b) -13.6
-for {set bit 0} {$bit < 5} {incr bit} {
-    set track_gate($bit) [expr {-14.2 - 0.6 * $bit}]
+set rail_half 1.5
+set mirror_y 3.8
+set cascode_y 8.8
+set switch_y 13.8
+set track_vgp [expr {$mirror_y + 2.32}]
+set track_vcp [expr {$cascode_y + 2.32}]
+array set body_track {VSS 12.4 VGN 13.6 VCN 14.8}
+set gate_nets {VSS VDD gfeed0 gdump0 gfeed1 gdump1 gfeed2 gdump2 gfeed3 gdump3 gfeed4 gdump4}
+set index 0
+foreach net $gate_nets {
+    set gate_track($net) [expr {16.8 + 0.6 * $index}]
+    incr index
 }
-set master_vcn -20.025
-set master_vgn -29.9
+set gate_top $gate_track(gdump4)
+set row_tap 24.2
+set row_well 24.8
+set array_edge 125.3
 
-# taps, rails and vertical connectors
-set tap_top 3.2
-set tap_well -17.5
-set tap_substrate -19.0
-set rail_vss -40.0
-set left -17.5
-set right 390.5
-set vss_x -17.0
-set connector_vcn 388.5
-set connector_vgn 389.6
+# buses at both ends, from the array outwards, with their widths
+set buses {VDD 2.0 VSS 2.0 VGN 0.8 VCN 0.8 VGP 0.4 VCP 0.4
+    gfeed0 0.4 gdump0 0.4 gfeed1 0.4 gdump1 0.4 gfeed2 0.4 gdump2 0.4
+    gfeed3 0.4 gdump3 0.4 gfeed4 0.4 gdump4 0.4}
 
-# the generator puts source and drain stripes 0.145 um past the gate edge
-# and gate contacts 0.32 um (pfet) or 0.275 um (nfet) past the channel edge
-proc stripe {l} {
-    return [expr {$l / 2.0 + 0.145}]
+# master, five cells of sink under cascode with a dummy at each end
+set masters {d m m m m m d}
+set master_pitch 19.4
+set cascode_row -32.0
+set sink_row -42.0
+set vgn_drain -26.5
+set vcn_track [expr {$cascode_row + 4.775}]
+set vgn_gate [expr {$sink_row + 4.775}]
+set row_substrate -25.6
+set vss_rail -48.0
+set vss_half 1.0
+set diode_row -45.0
+set diode_pairs {-96.5 96.5}
+
+# driver band, track heights from the top
+set band_left -45.0
+set band_tap -50.4
+set band_well_top -49.9
+set band_well_bottom -69.1
+set exit_nets {gfeed0 gdump0 gfeed1 gdump1 gfeed2 gdump2 gfeed3 gdump3 gfeed4 gdump4 VGP}
+set index 0
+foreach net $exit_nets {
+    set exit_track($net) [expr {-51.2 - 0.6 * $index}]
+    incr index
+}
+array set channel_top {top -57.8 P -69.6 N -74.2 bottom -92.0}
+set pgate_row -60.8
+set ngate_row -91.4
+set ntap_row -68.6
+set ptap_row -73.4
+set band_bottom_tap -95.2
+
+set side 1
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
 }
 
 proc um {value} {
-    return [format %.3fum $value]
+    return [format %.3fum [grid $value]]
 }
 
+# every drawing call takes coordinates of the upper row; side -1 turns them about the centre
 proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    set s $::side
+    set xa [expr {$s * $x1}]
+    set xb [expr {$s * $x2}]
+    set ya [expr {$s * $y1}]
+    set yb [expr {$s * $y2}]
+    box values [um [expr {min($xa, $xb)}]] [um [expr {min($ya, $yb)}]] \
+        [um [expr {max($xa, $xb)}]] [um [expr {max($ya, $yb)}]]
     paint $layer
+}
+
+proc vertical {x y1 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc horizontal {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc centred_box {x y width height} {
+    set x [expr {$::side * $x}]
+    set y [expr {$::side * $y}]
+    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
+        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
+}
+
+proc via {x y {width 0.26} {height 0.26}} {
+    centred_box $x $y $width $height
+    sky130::via1_draw
+}
+
+proc mcon {x y {width 0.17}} {
+    centred_box $x $y $width 0.17
+    sky130::mcon_draw
+}
+
+# kind n ties the well, p the substrate; metal 0 leaves the tap in local interconnect
+proc tap {kind x1 x2 y {metal 1}} {
+    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    if {$metal} {
+        horizontal metal1 $y $x1 $x2 0.4
+        rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    }
+}
+
+# stacked rail with its vias, metal 1 only between m1_left and m1_right
+proc rail {y half x1 x2 m1_left m1_right} {
+    rect metal1 $m1_left [expr {$y - $half}] $m1_right [expr {$y + $half}]
+    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    set inner [expr {$half - 0.2}]
+    foreach {left right} [list [expr {$m1_left + 0.3}] -1.5 1.5 [expr {$m1_right - 0.3}]] {
+        rect via1 $left [expr {$y - $inner}] $right [expr {$y + $inner}]
+    }
+    foreach {left right} [list [expr {$x1 + 0.3}] -1.5 1.5 [expr {$x2 - 0.3}]] {
+        rect via2 $left [expr {$y - $inner}] $right [expr {$y + $inner}]
+    }
 }
 
 # each device is drawn once into a cell of its own and placed by its origin.
@@ -72,9 +149,12 @@ array set contact_shift {pfet_01v8 0.18 nfet_01v8 0.155}
 
 proc device {name type params} {
     set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] {guard 0} $params]
-    set shift $::contact_shift($type)
-    if {![dict get $parameters topc]} {
-        set shift [expr {-$shift}]
+    set shift 0
+    if {[dict get $parameters topc] != [dict get $parameters botc]} {
+        set shift $::contact_shift($type)
+        if {![dict get $parameters topc]} {
+            set shift [expr {-$shift}]
+        }
     }
     set ::shift($name) $shift
     load $name
@@ -84,194 +164,447 @@ proc device {name type params} {
 }
 
 proc place {name x y} {
-    set y [expr {$y + $::shift($name)}]
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $name child 0 0
+    set x [expr {$::side * $x}]
+    set y [expr {$::side * ($y + $::shift($name))}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$::side > 0} {
+        getcell $name child 0 0
+    } else {
+        getcell $name 180 child 0 0
+    }
 }
 
-proc via {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# bus x positions and the heights that each bus must reach
+proc bus_reach {net y {ends {-1 1}}} {
+    set y [expr {$::side * $y}]
+    foreach end $ends {
+        set key $net,$end
+        if {![info exists ::bus_low($key)] || $y < $::bus_low($key)} {set ::bus_low($key) $y}
+        if {![info exists ::bus_high($key)] || $y > $::bus_high($key)} {set ::bus_high($key) $y}
+    }
 }
 
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+proc to_buses {net y {bus ""}} {
+    if {$bus eq ""} {set bus $net}
+    set x $::bus_x($bus)
+    set half [expr {$::bus_width($bus) / 2.0}]
+    horizontal metal2 $y [expr {-$x - $half}] [expr {$x + $half}]
+    foreach end {-1 1} {
+        via [expr {$end * $x}] $y [expr {2 * $half - 0.1}]
+    }
+    bus_reach $bus $y
 }
 
-# kind n ties the well, p the substrate
-proc tap {kind x1 x2 y} {
-    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-}
-
-proc vertical {x y1 y2 {width 0.23}} {
-    set half [expr {$width / 2.0}]
-    rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc horizontal {layer y x1 x2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc pin {index name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
+# the gate contacts of the long devices are narrow, so that their source and
+# drain stripes can run past them in metal 1
+proc gate_pad {x y} {
+    mcon $x $y
 }
 
 drc off
 load dentil_trim
 
-device dentil_trim_mirror pfet_01v8 {w 4 l 5 botc 0 polycov 50 viagate 50}
-device dentil_trim_switch pfet_01v8 {w 4 l 0.4 topc 0}
-device dentil_trim_driver_p pfet_01v8 {w 1.5 l 0.6 topc 0}
-device dentil_trim_driver_n nfet_01v8 {w 0.75 l 0.6 botc 0}
-device dentil_trim_sink nfet_01v8 {w 9 l 18 botc 0 polycov 20 viagate 20}
-device dentil_trim_cascode nfet_01v8 {w 9 l 5 botc 0 polycov 50 viagate 50}
-device dentil_trim_diode nfet_01v8 {w 0.9 l 20 botc 0 polycov 20 viagate 20}
+device dentil_trim_mirror pfet_01v8 {w 4 l 5 botc 0 polycov 20 viagate 0}
+device dentil_trim_switch pfet_01v8 {w 4 l 0.4 botc 0}
+device dentil_trim_sink nfet_01v8 {w 9 l 18 botc 0 polycov 20 viagate 0}
+device dentil_trim_cascode nfet_01v8 {w 9 l 5 botc 0 polycov 20 viagate 0}
+device dentil_trim_diode nfet_01v8 {w 0.9 l 20 botc 0 polycov 20 viagate 0}
 
-set last [expr {([llength $slots] - 1) * $pitch}]
-set unit [stripe 5]
-set switch [stripe 0.4]
-set sink [stripe 18]
-set driver [stripe 0.6]
-set diode [stripe 20]
+set position [expr {$array_edge + 0.7}]
+foreach {net width} $buses {
+    set bus_x($net) [expr {$position + $width / 2.0}]
+    set bus_width($net) $width
+    set position [expr {$position + $width + 0.4}]
+}
+set bus_edge [expr {$position - 0.4}]
 
-# well over the unit row and the driver pmos, tied at top and bottom
-rect nwell [expr {$driver_left - 1.8}] [expr {$tap_well - 0.7}] [expr {$last + 3.6}] [expr {$tap_top + 0.7}]
-tap n [expr {$driver_left - 1.4}] [expr {$last + 3.2}] $tap_top
-tap n [expr {$driver_left - 1.4}] [expr {$last + 3.2}] $tap_well
-rect mcon [expr {$driver_left - 1.0}] [expr {$tap_top - 0.085}] [expr {$last + 2.8}] [expr {$tap_top + 0.085}]
-horizontal metal1 $tap_top [expr {$driver_left - 1.4}] [expr {$last + 3.2}] 0.8
+# one unit: mirror, cascode and the feed and dump switches on one diffusion,
+# with the cascode drain straight into the switches' shared stripe
+proc unit {x kind} {
+    global mirror_y cascode_y switch_y track_vgp track_vcp gate_top
+    set left [expr {$x - 2.645}]
+    set right [expr {$x + 2.645}]
+    set feed [expr {$x + 2.3}]
+    set dump [expr {$x + 2.99}]
+    place dentil_trim_mirror $x $mirror_y
+    place dentil_trim_mirror $x $cascode_y
+    place dentil_trim_switch $feed $switch_y
+    place dentil_trim_switch $dump $switch_y
 
-# substrate taps above the master and under the VSS rail
-tap p $left $right $tap_substrate
-tap p $left $right $rail_vss
-rect mcon [expr {$left + 0.4}] [expr {$rail_vss - 0.085}] [expr {$right - 0.4}] [expr {$rail_vss + 0.085}]
-horizontal metal1 $rail_vss $left $right 0.8
-
-# unit row, mirror over cascode over switch, with the switch under the cascode's left stripe
-set index 0
-foreach kind $slots {
-    set x [expr {$index * $pitch}]
-    set switch_x [expr {$x - $unit + $switch}]
-    place dentil_trim_mirror $x $row_mirror
-    place dentil_trim_mirror $x $row_cascode
-    place dentil_trim_switch $switch_x $row_switch
-
-    # source to the rail, mirror to cascode, cascode to switch
-    vertical [expr {$x - $unit}] [expr {$row_mirror + 1.9}] [expr {$tap_top - 0.3}]
-    vertical [expr {$x + $unit}] [expr {$row_cascode + 1.9}] [expr {$row_mirror - 1.9}]
-    vertical [expr {$x - $unit}] [expr {$row_switch + 1.9}] [expr {$row_cascode - 1.9}]
+    vertical $right [expr {$::rail_half - 0.1}] [expr {$mirror_y - 2.0}]
+    vertical $left [expr {$mirror_y + 2.0}] [expr {$cascode_y - 2.0}]
+    vertical $right [expr {$cascode_y + 2.0}] [expr {$switch_y - 2.0}]
+    gate_pad $x $track_vgp
+    gate_pad $x $track_vcp
+    foreach gate [list $feed $dump] {
+        vertical $gate [expr {$switch_y + 2.32}] $gate_top
+    }
 
     if {$kind eq "d"} {
         # every terminal on VDD
-        vertical $x $tap_well [expr {$tap_top - 0.3}] 0.26
-        mcon $x $tap_well
-        horizontal metal1 $row_mirror [expr {$x - $unit - 0.115}] [expr {$x + $unit + 0.115}] 0.26
-        horizontal metal1 $row_cascode [expr {$x - $unit - 0.115}] [expr {$x + $unit + 0.115}] 0.26
-        horizontal metal1 $row_switch [expr {$x - $unit - 0.115}] [expr {$x + 0.13}] 0.26
-        horizontal metal1 [expr {$row_switch - 2.32}] [expr {$switch_x - 0.18}] [expr {$x + 0.13}] 0.23
-    } else {
-        via $x $track_vgp
-        via $x $track_vcp
-        set output [expr {$kind eq "b" ? $track_vcn : $track_vgn}]
-        vertical [expr {$switch_x + $switch}] $output [expr {$row_switch + 1.9}]
-        via [expr {$switch_x + $switch}] $output
-        vertical $switch_x $track_gate($kind) [expr {$row_switch - 2.32}] 0.26
-        via $switch_x $track_gate($kind)
+        foreach row [list $mirror_y $cascode_y] {
+            rect metal1 [expr {$x - 2.76}] [expr {$row + 1.8}] [expr {$x + 2.76}] [expr {$row + 2.435}]
+        }
+        rect metal1 [expr {$x + 1.84}] [expr {$switch_y + 1.8}] [expr {$x + 3.45}] [expr {$switch_y + 2.435}]
+        return
     }
-    incr index
+
+    switch $kind {
+        a - v {
+            set feed_net VSS
+            set dump_net VDD
+        }
+        default {
+            set feed_net gfeed$kind
+            set dump_net gdump$kind
+        }
+    }
+    via $x $track_vgp
+    via $x $track_vcp
+    via [expr {$x + 1.955}] $::body_track([expr {$kind eq "v" ? "VCN" : "VGN"}])
+    via [expr {$x + 3.335}] $::body_track(VSS)
+    via $feed $::gate_track($feed_net)
+    via $dump $::gate_track($dump_net)
 }
 
-# switch drivers, pmos in the well, nmos under the substrate taps
-for {set bit 0} {$bit < 5} {incr bit} {
-    set x [expr {$driver_left + $bit * $driver_pitch}]
-    place dentil_trim_driver_p $x $row_driver_p
-    place dentil_trim_driver_n $x $row_driver_n
-    vertical [expr {$x - $driver}] [expr {$row_driver_p + 0.65}] [expr {$tap_top - 0.3}]
-    vertical [expr {$x - $driver}] [expr {$rail_vss + 0.3}] [expr {$row_driver_n - 0.275}]
-    vertical $x [expr {$row_driver_n + 0.65}] [expr {$row_driver_p - 1.07}] 0.26
+# both rows in one well, tapped under the centre rail and at the outer edges
+rect nwell [expr {-$array_edge - 0.2}] [expr {-$row_well}] [expr {$array_edge + 0.2}] $row_well
+set rail_end [expr {$bus_x(VDD) + $bus_width(VDD) / 2.0}]
+rail 0 $rail_half [expr {-$rail_end}] $rail_end [expr {-$rail_end}] $rail_end
+tap n [expr {-$array_edge}] $array_edge 0
+bus_reach VDD 0
+foreach side {1 -1} kinds [list $upper $lower] {
+    set index 0
+    foreach kind $kinds {
+        unit [expr {($index - 19) * $pitch}] $kind
+        incr index
+    }
 
-    # the output steps out to clear the gate contacts
-    rect metal1 [expr {$x + $driver - 0.115}] [expr {$row_driver_p - 0.75}] [expr {$x + 0.88}] $row_driver_p
-    rect metal1 [expr {$x + $driver - 0.115}] $row_driver_n [expr {$x + 0.88}] [expr {$row_driver_n + 0.375}]
-    vertical [expr {$x + 0.75}] $row_driver_n $row_driver_p 0.26
-    via [expr {$x + 0.75}] $track_gate($bit)
-    set trim_x($bit) $x
+    # tracks over the rows, the same in both; the lower row has no bit 0, so its
+    # bit 0 tracks are tied to VDD
+    to_buses VGP $track_vgp
+    to_buses VCP $track_vcp
+    foreach net {VSS VGN VCN} {
+        to_buses $net $body_track($net)
+    }
+    foreach net $gate_nets {
+        if {$side < 0 && $net in {gfeed0 gdump0}} {
+            to_buses $net $gate_track($net) VDD
+        } else {
+            to_buses $net $gate_track($net)
+        }
+    }
+    tap n [expr {-$array_edge}] $array_edge $row_tap
+    horizontal metal1 $row_tap [expr {-$rail_end}] $rail_end 0.4
+    bus_reach VDD $row_tap
 }
+set side 1
 
-# VSS to the always-on switch gates and the substrate taps
-via $vss_x $track_gate(a)
-vertical $vss_x $rail_vss $track_gate(a) 0.26
-mcon $vss_x $tap_substrate
+# substrate tap between the rows and the master, tied to the VSS buses in metal 2
+tap p [expr {-$array_edge}] $array_edge $row_substrate
+foreach end {-1 1} {
+    via [expr {$end * ($array_edge - 0.3)}] $row_substrate
+    horizontal metal2 $row_substrate [expr {$end * ($array_edge - 0.3)}] [expr {$end * ($bus_x(VSS) + 0.5)}]
+    via [expr {$end * $bus_x(VSS)}] $row_substrate 1.9
+}
+bus_reach VSS $row_substrate
 
-# master row, each cascode over its sink and on the sink's right stripe
+# master, each cascode on its sink's drain stripe
+set master_half [expr {([llength $masters] - 1) * $master_pitch / 2.0}]
 set index 0
 foreach kind $masters {
-    set x [expr {$master_right - ([llength $masters] - 1 - $index) * $master_pitch}]
-    set cascode_x [expr {$x + $sink - $unit}]
-    place dentil_trim_sink $x $row_sink
-    place dentil_trim_cascode $cascode_x $row_master_cascode
-    vertical [expr {$x - $sink}] [expr {$rail_vss + 0.3}] [expr {$row_sink - 4.4}]
-    vertical [expr {$x + $sink}] [expr {$row_sink + 4.4}] [expr {$row_master_cascode - 4.4}]
+    set x [expr {$index * $master_pitch - $master_half}]
+    set cascode_x [expr {$x + 6.5}]
+    place dentil_trim_sink $x $sink_row
+    place dentil_trim_cascode $cascode_x $cascode_row
+    vertical [expr {$x - 9.145}] [expr {$vss_rail + $vss_half - 0.1}] [expr {$sink_row - 4.5}]
+    vertical [expr {$x + 9.145}] [expr {$sink_row + 4.5}] [expr {$cascode_row - 4.5}]
+    gate_pad $x $vgn_gate
+    gate_pad $cascode_x $vcn_track
 
     if {$kind eq "d"} {
         # every terminal on VSS
-        vertical $cascode_x [expr {$rail_vss + 0.3}] $tap_substrate 0.26
-        mcon $cascode_x $tap_substrate
-        horizontal metal1 $row_master_cascode [expr {$cascode_x - $unit - 0.115}] [expr {$x + $sink + 0.115}] 0.26
-        horizontal metal1 $row_sink [expr {$x - $sink - 0.115}] [expr {$x + $sink + 0.115}] 0.26
-        horizontal metal1 $master_vgn [expr {$x - 1.0}] [expr {$cascode_x + 0.13}] 0.23
+        rect metal1 [expr {$x - 9.26}] [expr {$sink_row + 4.3}] [expr {$x + 9.26}] [expr {$sink_row + 4.915}]
+        rect metal1 [expr {$cascode_x - 2.76}] [expr {$cascode_row + 4.3}] [expr {$cascode_x + 2.76}] [expr {$cascode_row + 4.915}]
     } else {
-        via $cascode_x $master_vcn
-        via $x $master_vgn
-        vertical [expr {$cascode_x - $unit}] $master_vgn [expr {$row_master_cascode - 4.4}]
-        via [expr {$cascode_x - $unit}] $master_vgn
+        via $x $vgn_gate
+        via $cascode_x $vcn_track
+        vertical [expr {$cascode_x - 2.645}] [expr {$cascode_row + 4.5}] $vgn_drain
+        via [expr {$cascode_x - 2.645}] $vgn_drain
     }
     incr index
 }
 
-# cascode bias diode
-place dentil_trim_diode $diode_x $row_diode
-via $diode_x $master_vcn
-vertical [expr {$diode_x - $diode}] [expr {$row_diode + 0.35}] $master_vcn
-via [expr {$diode_x - $diode}] $master_vcn
-vertical [expr {$diode_x + $diode}] [expr {$rail_vss + 0.3}] [expr {$row_diode - 0.35}]
+# the gate line meets the cascode drains once, at the centre cell, and carries
+# no current, so VGN is read at the master's gates
+horizontal metal2 $vgn_gate [expr {-$master_half - 9.3}] [expr {$master_half + 9.3}]
+vertical 2.0 $vgn_gate $vgn_drain
+via 2.0 $vgn_gate
+via 2.0 $vgn_drain
+to_buses VGN $vgn_drain
+to_buses VCN $vcn_track
 
-# tracks
-horizontal metal2 $track_vgp $left [expr {$last + 0.2}]
-horizontal metal2 $track_vcp $left [expr {$last + 0.2}]
-horizontal metal2 $track_vgn 0 [expr {$connector_vgn + 0.16}]
-horizontal metal2 $track_vcn 0 [expr {$connector_vcn + 0.16}]
-foreach kind {a 0 1 2 3 4} {
-    horizontal metal2 $track_gate($kind) [expr {$vss_x - 0.16}] [expr {$last - 8.0}]
+# VCN diodes in two pairs, one on either side of the master, sources shared
+foreach centre $diode_pairs {
+    foreach x [list [expr {$centre - 10.145}] [expr {$centre + 10.145}]] {
+        place dentil_trim_diode $x $diode_row
+        gate_pad $x [expr {$diode_row + 0.725}]
+        via $x [expr {$diode_row + 0.725}]
+    }
+    vertical $centre [expr {$vss_rail + $vss_half - 0.1}] [expr {$diode_row - 0.45}]
+    foreach x [list [expr {$centre - 20.29}] [expr {$centre + 20.29}]] {
+        vertical $x $diode_row $vcn_track
+        via $x [expr {$diode_row + 0.725}]
+        via $x $vcn_track
+    }
+    horizontal metal2 [expr {$diode_row + 0.725}] [expr {$centre - 20.29}] [expr {$centre + 20.29}]
 }
-horizontal metal2 $master_vcn [expr {$diode_x - $diode - 0.16}] [expr {$connector_vcn + 0.16}]
-horizontal metal2 $master_vgn [expr {$master_right - 6 * $master_pitch - 1.0}] [expr {$connector_vgn + 0.16}]
 
-# VGN and VCN down to the master
-vertical $connector_vcn $master_vcn $track_vcn 0.26
-via $connector_vcn $track_vcn
-via $connector_vcn $master_vcn
-vertical $connector_vgn $master_vgn $track_vgn 0.26
-via $connector_vgn $track_vgn
-via $connector_vgn $master_vgn
+# VSS rail under the master, with the pin at its middle
+set vss_end [expr {$bus_x(VSS) + $bus_width(VSS) / 2.0}]
+rail $vss_rail $vss_half [expr {-$vss_end}] $vss_end [expr {-$array_edge}] $array_edge
+tap p [expr {-$array_edge}] $array_edge $vss_rail
+foreach end {-1 1} {
+    via [expr {$end * $bus_x(VSS)}] $vss_rail 1.9 [expr {2 * $vss_half - 0.4}]
+}
+bus_reach VSS $vss_rail
+
+# driver band: a strip of pfets with their gates up and a strip of nfets with
+# their gates down, each terminal on a track of its channel. Nets of one
+# section use the same tracks in every section; links join a net's channels.
+proc band_device {type w l} {
+    set name [string map {. p} dentil_trim_${type}_${w}_${l}]
+    if {![info exists ::shift($name)]} {
+        if {$type eq "p"} {
+            device $name pfet_01v8 [list w $w l $l botc 0]
+        } else {
+            device $name nfet_01v8 [list w $w l $l topc 0]
+        }
+    }
+    return $name
+}
+
+proc track_y {channel net} {
+    set slots $::slots($channel)
+    set global [lsearch [list $::global_net($channel)] $net]
+    if {$global >= 0} {
+        return $::channel_top($channel)
+    }
+    set index [lsearch $slots $net]
+    if {$index < 0} {
+        error "no $channel track for $net"
+    }
+    return [expr {$::channel_top($channel) - 0.6 * ($index + 1)}]
+}
+
+proc reach {channel net x} {
+    set key $channel,$net
+    set ::track_at($key) [track_y $channel $net]
+    if {![info exists ::track_low($key)] || $x < $::track_low($key)} {set ::track_low($key) $x}
+    if {![info exists ::track_high($key)] || $x > $::track_high($key)} {set ::track_high($key) $x}
+}
+
+proc terminal {channel net x from} {
+    if {$net eq "-"} return
+    set y [track_y $channel $net]
+    vertical $x $from $y
+    via $x $y
+    reach $channel $net $x
+}
+
+# devices as {w l left gate right abut}; abut 1 shares the left stripe with the device before
+proc strip {type devices x suffix} {
+    set last ""
+    foreach device $devices {
+        lassign $device w l left gate right abut
+        set w [expr $w]
+        set name [band_device $type $w $l]
+        set stripe [expr {$l / 2.0 + 0.145}]
+        if {$last eq ""} {
+            set centre [expr {$x + $l / 2.0 + 0.29}]
+        } elseif {$abut} {
+            set centre [expr {$last + $stripe + $last_stripe}]
+        } else {
+            set centre [expr {$last + $last_stripe + 0.145 + 0.4 + 0.29 + $l / 2.0}]
+        }
+        set nets {}
+        foreach net [list $left $gate $right] {
+            lappend nets [expr {$net in {- VDD VSS slewp slewn VGP VCN} ? $net : "$net$suffix"}]
+        }
+        lassign $nets left gate right
+        if {$type eq "p"} {
+            set channel_y [expr {$::pgate_row - 0.32 - $w / 2.0}]
+            place $name $centre $channel_y
+            terminal top $gate $centre $::pgate_row
+            terminal P $left [expr {$centre - $stripe}] $channel_y
+            terminal P $right [expr {$centre + $stripe}] $channel_y
+        } else {
+            set channel_y [expr {$::ngate_row + 0.275 + $w / 2.0}]
+            place $name $centre $channel_y
+            terminal bottom $gate $centre $::ngate_row
+            terminal N $left [expr {$centre - $stripe}] $channel_y
+            terminal N $right [expr {$centre + $stripe}] $channel_y
+        }
+        set last $centre
+        set last_stripe $stripe
+    }
+    return [expr {$last + $last_stripe + 0.145}]
+}
+
+array set global_net {top slewp P VDD N VSS bottom slewn}
+
+# links as {net channels}, exit being the track to the buses
+proc section {p_devices n_devices slot_lists links x suffix} {
+    array set ::slots $slot_lists
+    set p_end [strip p $p_devices $x $suffix]
+    set n_end [strip n $n_devices $x $suffix]
+    set link_x [expr {max($p_end, $n_end) + 0.6}]
+    foreach link $links {
+        lassign $link net channels
+        if {$net ni {slewp slewn VGP VCN}} {
+            set net $net$suffix
+        }
+        set heights {}
+        foreach channel $channels {
+            if {$channel eq "exit"} {
+                set y $::exit_track($net)
+                lappend ::exits $net $link_x
+            } else {
+                set y [track_y $channel $net]
+                reach $channel $net $link_x
+            }
+            lappend heights $y
+            via $link_x $y
+        }
+        vertical $link_x [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
+        set link_x [expr {$link_x + 0.6}]
+    }
+    return [expr {$link_x + 0.4}]
+}
+
+set exits {}
+set x $band_left
+for {set bit 0} {$bit < 5} {incr bit} {
+    set weight [expr {1 << $bit}]
+    set p_devices [list \
+        {1.5 0.6 VDD TRIM trimb 0} \
+        {0.42 0.5 VDD TRIM - 0} \
+        {0.42 0.5 - gdump feedq 1} \
+        [list "0.42 * $weight" 2 feedq slewp gfeed 0] \
+        {0.42 0.5 VDD trimb - 0} \
+        {0.42 0.5 - gfeed dumpq 1} \
+        [list "0.42 * $weight" 2 dumpq slewp gdump 0]]
+    set n_devices [list \
+        {0.75 0.6 VSS TRIM trimb 0} \
+        {0.42 0.5 feedn TRIM VSS 0} \
+        {0.42 0.5 VSS trimb dumpn 1} \
+        {0.42 0.5 gfeed gdump VSS 0} \
+        {0.42 0.5 VSS gfeed gdump 1} \
+        [list "0.84 * $weight" 2 feedn slewn gfeed 0] \
+        [list "0.84 * $weight" 2 dumpn slewn gdump 0]]
+    set slot_lists [list \
+        top [list TRIM$bit gdump$bit trimb$bit gfeed$bit] \
+        P [list trimb$bit feedq$bit gfeed$bit dumpq$bit gdump$bit] \
+        N [list trimb$bit gfeed$bit gdump$bit feedn$bit dumpn$bit] \
+        bottom [list TRIM$bit gdump$bit gfeed$bit trimb$bit]]
+    set section_left($bit) $x
+    set x [section $p_devices $n_devices $slot_lists {
+        {TRIM {top bottom}}
+        {trimb {top P N bottom}}
+        {gfeed {exit top P N bottom}}
+        {gdump {exit top P N bottom}}
+    } $x $bit]
+}
+
+# slew bias
+set x [section {
+    {4 5 VDD VGP slewn 0}
+    {3.36 2 VDD slewp slewp 0}
+} {
+    {0.84 2 slewn slewn VSS 0}
+    {0.84 2 VSS slewn slewp 1}
+} {top {VGP} P {slewn slewp} N {slewn slewp} bottom {}} {
+    {VGP {exit top}}
+    {slewp {top P N}}
+    {slewn {P N bottom}}
+} $x ""]
+set band_right $x
+
+# band tracks
+foreach key [array names track_low] {
+    set y $track_at($key)
+    horizontal metal2 $y [expr {$track_low($key) - 0.13}] [expr {$track_high($key) + 0.13}]
+}
+foreach {net x} $exits {
+    set y $exit_track($net)
+    horizontal metal2 $y [expr {-$bus_x($net) - $bus_width($net) / 2.0}] [expr {$x + 0.13}]
+    via [expr {-$bus_x($net)}] $y [expr {$bus_width($net) - 0.1}]
+    bus_reach $net $y -1
+}
+to_buses VDD [track_y P VDD]
+to_buses VSS [track_y N VSS]
+
+# band well and taps; the middle taps stay in local interconnect under the
+# stubs and meet their rails at the band's ends
+rect nwell [expr {$band_left - 1.5}] $band_well_bottom [expr {$band_right + 1.5}] $band_well_top
+tap n [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $band_tap
+horizontal metal1 $band_tap [expr {-$rail_end}] $rail_end 0.4
+bus_reach VDD $band_tap
+tap n [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $ntap_row 0
+tap p [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $ptap_row 0
+tap p [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $band_bottom_tap
+horizontal metal1 $band_bottom_tap [expr {-$vss_end}] $vss_end 0.4
+bus_reach VSS $band_bottom_tap
+foreach x [list [expr {$band_left - 0.8}] [expr {$band_right + 0.8}]] {
+    mcon $x $ntap_row
+    vertical $x $ntap_row [track_y P VDD]
+    via $x [track_y P VDD]
+    mcon $x $ptap_row
+    vertical $x $ptap_row [track_y N VSS]
+    via $x [track_y N VSS]
+}
+
+# guard ring on VSS around the cell
+set ring_half [expr {$bus_edge + 1.0}]
+set ring_top [expr {$row_well + 1.2}]
+set ring_bottom [expr {$band_bottom_tap - 1.3}]
+foreach y [list $ring_top $ring_bottom] {
+    tap p [expr {-$ring_half - 0.3}] [expr {$ring_half + 0.3}] $y 0
+    foreach end {-1 1} {
+        mcon [expr {$end * $bus_x(VSS)}] $y 1.7
+    }
+    bus_reach VSS $y
+}
+foreach x [list [expr {-$ring_half}] $ring_half] {
+    rect psd [expr {$x - 0.3}] $ring_bottom [expr {$x + 0.3}] $ring_top
+    rect li [expr {$x - 0.2}] [expr {$ring_bottom + 0.1}] [expr {$x + 0.2}] [expr {$ring_top - 0.1}]
+    rect psc [expr {$x - 0.085}] [expr {$ring_bottom + 0.4}] [expr {$x + 0.085}] [expr {$ring_top - 0.4}]
+}
+
+# buses
+foreach {net width} $buses {
+    foreach end {-1 1} {
+        set key $net,$end
+        vertical [expr {$end * $bus_x($net)}] [expr {$bus_low($key) - 0.2}] [expr {$bus_high($key) + 0.2}] $width
+    }
+}
 
 # ports, in the order of the subcircuit
-pin 1 VDD metal1 0 [expr {$tap_top - 0.4}] 1 [expr {$tap_top + 0.4}]
-pin 2 VSS metal1 0 [expr {$rail_vss - 0.4}] 1 [expr {$rail_vss + 0.4}]
-pin 3 VGP metal2 $left [expr {$track_vgp - 0.16}] [expr {$left + 0.5}] [expr {$track_vgp + 0.16}]
-pin 4 VCP metal2 $left [expr {$track_vcp - 0.16}] [expr {$left + 0.5}] [expr {$track_vcp + 0.16}]
-for {set bit 0} {$bit < 5} {incr bit} {
-    pin [expr {5 + $bit}] TRIM$bit metal1 [expr {$trim_x($bit) - 0.13}] -18.0 [expr {$trim_x($bit) + 0.13}] -17.0
+proc pin {index name layer x y {width 0.3} {height 0.3}} {
+    centred_box $x $y $width $height
+    label $name c $layer
+    port make $index
 }
-pin 10 VGN metal1 [expr {$connector_vgn - 0.13}] -25.0 [expr {$connector_vgn + 0.13}] -24.0
-pin 11 VCN metal1 [expr {$connector_vcn - 0.13}] -15.0 [expr {$connector_vcn + 0.13}] -14.0
+pin 1 VDD metal3 0 0 1.0 1.0
+pin 2 VSS metal3 0 $vss_rail 1.0 1.0
+pin 3 VGP metal1 [expr {-$bus_x(VGP)}] 0
+pin 4 VCP metal1 [expr {-$bus_x(VCP)}] 0
+for {set bit 0} {$bit < 5} {incr bit} {
+    pin [expr {5 + $bit}] TRIM$bit metal2 [expr {$section_left($bit) + 0.5}] $track_at(top,TRIM$bit)
+}
+pin 10 VGN metal2 -1.0 $vgn_gate
+pin 11 VCN metal2 0 $vcn_track
 
+select top cell
 gds write dentil_trim
 quit -noprompt
