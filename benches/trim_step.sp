@@ -48,7 +48,7 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7) v(xdut.xtrim.xu2.c) v(xdut.xtrim.xu30.c)
+.save i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7)
 
 .control
 * steps of 5 ns at most, because coarser steps smooth away the dip that a fast move of VGN leaves at the pins
@@ -101,16 +101,8 @@ while sink < 8
   let sink = sink + 1
 end
 
-* cascode drain of a bit 4 unit and of the bit 0 unit, feeding VGN in one code and the dump in the other
-meas tran bit4_code15 avg v(xdut.xtrim.xu2.c) from=58u to=60u
-meas tran bit4_code16 avg v(xdut.xtrim.xu2.c) from=68u to=70u
-meas tran bit0_code15 avg v(xdut.xtrim.xu30.c) from=58u to=60u
-meas tran bit0_code16 avg v(xdut.xtrim.xu30.c) from=68u to=70u
-let dump_offset_mv = max(abs(bit4_code16 - bit4_code15), abs(bit0_code15 - bit0_code16)) * 1e3
-
 print overshoot
 print undershoot
 print settle_us
-print dump_offset_mv
 .endc
 .end

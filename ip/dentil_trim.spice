@@ -8,99 +8,99 @@ xd VSS DUMP c VDD sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .subckt dentil_trim VDD VSS VGP VCP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VGN VCN
 
-* unit copies, each named by its slot in the row of layout/dentil_trim.tcl
+* unit copies, named by their row (a upper, b lower) and their column from the left in the drawn cell
 * a switch into VGN conducts near threshold with its well on VDD and drops 0.28 v to 0.39 v.
 * every copy into VGN sees the same drop, and its cascode still keeps 0.26 v of saturation margin at ss 1.62 v.
 * a switched copy whose bit is clear keeps its current flowing into VSS, so its mirror and cascode never leave saturation.
 * both switches run saturated, so the cascode drain sits 7 mv to 8 mv lower into VSS than into VGN (trim_step, three corners).
 
 * always on, 24 copies, dump switch held off
-xu1 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu3 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu6 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu9 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu11 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu14 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu16 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu18 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu21 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu24 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu26 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu29 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu31 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu34 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu36 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu39 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu42 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu44 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu46 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu49 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu51 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu54 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu57 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
-xu59 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua02 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua06 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua11 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua13 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua16 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua19 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua21 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua24 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua27 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua29 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua34 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xua38 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub02 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub06 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub11 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub13 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub16 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub19 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub21 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub24 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub27 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub29 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub34 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
+xub38 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
 
 * trim bit 0, one copy
-xu30 VDD VSS VGP VCP gfeed0 gdump0 VGN dentil_trim_unit
+xua20 VDD VSS VGP VCP gfeed0 gdump0 VGN dentil_trim_unit
 
 * trim bit 1, two copies
-xu15 VDD VSS VGP VCP gfeed1 gdump1 VGN dentil_trim_unit
-xu45 VDD VSS VGP VCP gfeed1 gdump1 VGN dentil_trim_unit
+xua30 VDD VSS VGP VCP gfeed1 gdump1 VGN dentil_trim_unit
+xub10 VDD VSS VGP VCP gfeed1 gdump1 VGN dentil_trim_unit
 
 * trim bit 2, four copies
-xu8 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
-xu23 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
-xu37 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
-xu52 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
+xua09 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
+xua31 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
+xub09 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
+xub31 VDD VSS VGP VCP gfeed2 gdump2 VGN dentil_trim_unit
 
 * trim bit 3, eight copies
-xu4 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu12 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu19 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu27 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu33 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu41 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu48 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
-xu56 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xua05 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xua15 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xua25 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xua35 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xub05 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xub15 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xub25 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
+xub35 VDD VSS VGP VCP gfeed3 gdump3 VGN dentil_trim_unit
 
 * trim bit 4, sixteen copies
-xu2 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu5 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu10 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu13 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu17 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu20 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu25 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu28 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu32 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu35 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu40 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu43 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu47 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu50 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu55 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
-xu58 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua04 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua08 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua14 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua18 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua22 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua26 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua32 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xua36 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub04 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub08 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub14 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub18 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub22 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub26 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub32 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
+xub36 VDD VSS VGP VCP gfeed4 gdump4 VGN dentil_trim_unit
 
 * cascode bias, sixteen copies into four equal diodes
 * VCN sits about 0.22 v above VGN, so these switches drop only 79 mv to 147 mv over the corners.
 * their cascode nodes stay within 8 mv of those of the copies into VGN, so the copy current is the same.
-xu7 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xu22 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xu38 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xu53 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
 * 2 ua in all, so that VCN charges its 18 pf of line capacitors in about 5 us of the start-up
-xb1 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb2 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb3 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb4 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb5 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb6 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb7 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb8 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb9 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb10 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb11 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
-xb12 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua03 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua07 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua12 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua17 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua23 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua28 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua33 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xua37 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub03 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub07 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub12 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub17 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub23 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub28 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub33 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
+xub37 VDD VSS VGP VCP VSS VDD VCN dentil_trim_unit
 * each w=0.9 l=20 runs in strong inversion at 0.5 ua and holds the sinks at vds 0.21 v to 0.27 v over codes and corners
 xdn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xdn2 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38

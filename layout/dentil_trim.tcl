@@ -1,17 +1,17 @@
-# unit columns of the upper row from the centre outwards, mirrored to the left
+# unit columns of the upper row, left to right
 # a always on, v copy into VCN, 0 to 4 trim bit, d dummy
 # the lower row is the upper one turned by 180 degrees about the centre, so
-# every set has its centroid there. Bit 1 has a dummy at its mirrored place
-# in each row, and bit 0 sits alone in the centre column of the upper row.
-set outward {a 4 v a 3 4 a v a 1 2 4 v a 3 4 v a}
-set upper {d}
-foreach kind [lreverse $outward] {
-    lappend upper [expr {$kind eq "1" ? "d" : $kind}]
-}
-lappend upper 0 {*}$outward d
+# every set has its centroid there. Bit 0 sits alone in the centre column of
+# the upper row, with a dummy under it.
+# The bits are grouped at the centre, next to their drivers, so that the gate
+# lines of each bit carry wire in about the proportion of its units. The
+# switches of all bits must move in step for the make before break, and wire
+# on the small bits slowed them enough to lift a sink to 1.24 of its current.
+set upper [list d a v a v a v a v 4 4 4 4 4 4 4 4 2 2 0 1 3 3 3 3 \
+    v a a v a a v a a v a a d d]
 set lower [lreplace $upper 19 19 d]
 
-# unit rows, heights from the centre line of the upper row
+# unit rows, heights from a row's VDD rail towards the drivers
 set pitch 6.4
 set rail_half 1.5
 set mirror_y 3.8
@@ -23,52 +23,48 @@ array set body_track {VSS 12.4 VGN 13.6 VCN 14.8}
 set gate_nets {VSS VDD gfeed0 gdump0 gfeed1 gdump1 gfeed2 gdump2 gfeed3 gdump3 gfeed4 gdump4}
 set index 0
 foreach net $gate_nets {
-    set gate_track($net) [expr {16.8 + 0.6 * $index}]
+    set gate_track($net) [expr {16.8 + 0.8 * $index}]
     incr index
 }
 set gate_top $gate_track(gdump4)
-set row_tap 24.2
-set row_well 24.8
+set inner_tap [expr {$gate_top + 0.8}]
+set well_inner [expr {$inner_tap + 0.6}]
+set well_outer -2.0
 set array_edge 125.3
+set row_offset 53.4
 
 # buses at both ends, from the array outwards, with their widths
-set buses {VDD 2.0 VSS 2.0 VGN 0.8 VCN 0.8 VGP 0.4 VCP 0.4
-    gfeed0 0.4 gdump0 0.4 gfeed1 0.4 gdump1 0.4 gfeed2 0.4 gdump2 0.4
-    gfeed3 0.4 gdump3 0.4 gfeed4 0.4 gdump4 0.4}
+set buses {VDD 2.0 VSS 2.0 VGN 0.8 VCN 0.8 VGP 0.4 VCP 0.4}
 
 # master, five cells of sink under cascode with a dummy at each end
 set masters {d m m m m m d}
-set master_pitch 19.4
-set cascode_row -32.0
-set sink_row -42.0
-set vgn_drain -26.5
+set master_pitch 20.4
+set row_substrate -56.1
+set vgn_drain -57.0
+set cascode_row -62.5
+set sink_row -72.5
 set vcn_track [expr {$cascode_row + 4.775}]
 set vgn_gate [expr {$sink_row + 4.775}]
-set row_substrate -25.6
-set vss_rail -48.0
+set vss_rail -78.5
 set vss_half 1.0
-set diode_row -45.0
+set diode_row -75.5
 set diode_pairs {-96.5 96.5}
 
-# driver band, track heights from the top
-set band_left -45.0
-set band_tap -50.4
-set band_well_top -49.9
-set band_well_bottom -69.1
-set exit_nets {gfeed0 gdump0 gfeed1 gdump1 gfeed2 gdump2 gfeed3 gdump3 gfeed4 gdump4 VGP}
-set index 0
-foreach net $exit_nets {
-    set exit_track($net) [expr {-51.2 - 0.6 * $index}]
-    incr index
-}
-array set channel_top {top -57.8 P -69.6 N -74.2 bottom -92.0}
-set pgate_row -60.8
-set ngate_row -91.4
-set ntap_row -68.6
-set ptap_row -73.4
-set band_bottom_tap -95.2
+# drivers between the rows, heights from the VDD rail at the centre
+set band_left -37.0
+set band_well_top 19.7
+set band_well_bottom 0.5
+set vgp_exit 18.4
+array set channel_top {top 11.8 P 0 N -4.6 bottom -22.4}
+set pgate_row 8.8
+set ngate_row -21.8
+set ntap_row 1.0
+set ptap_row -3.8
+set band_bottom_tap -25.6
+set band_order {4 2 0 1 3}
 
-set side 1
+# coordinates of the upper row are turned by 180 degrees for the lower one
+set frame {1 1 0}
 
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -78,13 +74,14 @@ proc um {value} {
     return [format %.3fum [grid $value]]
 }
 
-# every drawing call takes coordinates of the upper row; side -1 turns them about the centre
+proc to_cell {x y} {
+    lassign $::frame sx sy oy
+    return [list [expr {$sx * $x}] [expr {$oy + $sy * $y}]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    set s $::side
-    set xa [expr {$s * $x1}]
-    set xb [expr {$s * $x2}]
-    set ya [expr {$s * $y1}]
-    set yb [expr {$s * $y2}]
+    lassign [to_cell $x1 $y1] xa ya
+    lassign [to_cell $x2 $y2] xb yb
     box values [um [expr {min($xa, $xb)}]] [um [expr {min($ya, $yb)}]] \
         [um [expr {max($xa, $xb)}]] [um [expr {max($ya, $yb)}]]
     paint $layer
@@ -101,8 +98,7 @@ proc horizontal {layer y x1 x2 {width 0.3}} {
 }
 
 proc centred_box {x y width height} {
-    set x [expr {$::side * $x}]
-    set y [expr {$::side * $y}]
+    lassign [to_cell $x $y] x y
     box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
         [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
 }
@@ -128,18 +124,18 @@ proc tap {kind x1 x2 y {metal 1}} {
     }
 }
 
-# stacked rail with its vias, metal 1 only between m1_left and m1_right
+# stacked rail; metal 1 only between m1_left and m1_right, none if they are equal
 proc rail {y half x1 x2 m1_left m1_right} {
-    rect metal1 $m1_left [expr {$y - $half}] $m1_right [expr {$y + $half}]
+    set inner [expr {$half - 0.2}]
+    if {$m1_left != $m1_right} {
+        rect metal1 $m1_left [expr {$y - $half}] $m1_right [expr {$y + $half}]
+    }
     rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    set inner [expr {$half - 0.2}]
-    foreach {left right} [list [expr {$m1_left + 0.3}] -1.5 1.5 [expr {$m1_right - 0.3}]] {
-        rect via1 $left [expr {$y - $inner}] $right [expr {$y + $inner}]
+    if {$m1_left != $m1_right} {
+        rect via1 [expr {$m1_left + 0.3}] [expr {$y - $inner}] [expr {$m1_right - 0.3}] [expr {$y + $inner}]
     }
-    foreach {left right} [list [expr {$x1 + 0.3}] -1.5 1.5 [expr {$x2 - 0.3}]] {
-        rect via2 $left [expr {$y - $inner}] $right [expr {$y + $inner}]
-    }
+    rect via2 [expr {$x1 + 0.3}] [expr {$y - $inner}] [expr {$x2 - 0.3}] [expr {$y + $inner}]
 }
 
 # each device is drawn once into a cell of its own and placed by its origin.
@@ -164,19 +160,15 @@ proc device {name type params} {
 }
 
 proc place {name x y} {
-    set x [expr {$::side * $x}]
-    set y [expr {$::side * ($y + $::shift($name))}]
+    lassign [to_cell $x [expr {$y + $::shift($name)}]] x y
     box values [um $x] [um $y] [um $x] [um $y]
-    if {$::side > 0} {
-        getcell $name child 0 0
-    } else {
-        getcell $name 180 child 0 0
-    }
+    set orientation [dict get {{1 1} 0 {1 -1} v {-1 1} h {-1 -1} 180} [lrange $::frame 0 1]]
+    getcell $name $orientation child 0 0
 }
 
 # bus x positions and the heights that each bus must reach
 proc bus_reach {net y {ends {-1 1}}} {
-    set y [expr {$::side * $y}]
+    set y [lindex [to_cell 0 $y] 1]
     foreach end $ends {
         set key $net,$end
         if {![info exists ::bus_low($key)] || $y < $::bus_low($key)} {set ::bus_low($key) $y}
@@ -195,15 +187,11 @@ proc to_buses {net y {bus ""}} {
     bus_reach $bus $y
 }
 
-# the gate contacts of the long devices are narrow, so that their source and
-# drain stripes can run past them in metal 1
-proc gate_pad {x y} {
-    mcon $x $y
-}
-
 drc off
 load dentil_trim
 
+# the long devices get narrow gate contacts, so that their source and drain
+# stripes can pass them in metal 1
 device dentil_trim_mirror pfet_01v8 {w 4 l 5 botc 0 polycov 20 viagate 0}
 device dentil_trim_switch pfet_01v8 {w 4 l 0.4 botc 0}
 device dentil_trim_sink nfet_01v8 {w 9 l 18 botc 0 polycov 20 viagate 0}
@@ -217,161 +205,13 @@ foreach {net width} $buses {
     set position [expr {$position + $width + 0.4}]
 }
 set bus_edge [expr {$position - 0.4}]
-
-# one unit: mirror, cascode and the feed and dump switches on one diffusion,
-# with the cascode drain straight into the switches' shared stripe
-proc unit {x kind} {
-    global mirror_y cascode_y switch_y track_vgp track_vcp gate_top
-    set left [expr {$x - 2.645}]
-    set right [expr {$x + 2.645}]
-    set feed [expr {$x + 2.3}]
-    set dump [expr {$x + 2.99}]
-    place dentil_trim_mirror $x $mirror_y
-    place dentil_trim_mirror $x $cascode_y
-    place dentil_trim_switch $feed $switch_y
-    place dentil_trim_switch $dump $switch_y
-
-    vertical $right [expr {$::rail_half - 0.1}] [expr {$mirror_y - 2.0}]
-    vertical $left [expr {$mirror_y + 2.0}] [expr {$cascode_y - 2.0}]
-    vertical $right [expr {$cascode_y + 2.0}] [expr {$switch_y - 2.0}]
-    gate_pad $x $track_vgp
-    gate_pad $x $track_vcp
-    foreach gate [list $feed $dump] {
-        vertical $gate [expr {$switch_y + 2.32}] $gate_top
-    }
-
-    if {$kind eq "d"} {
-        # every terminal on VDD
-        foreach row [list $mirror_y $cascode_y] {
-            rect metal1 [expr {$x - 2.76}] [expr {$row + 1.8}] [expr {$x + 2.76}] [expr {$row + 2.435}]
-        }
-        rect metal1 [expr {$x + 1.84}] [expr {$switch_y + 1.8}] [expr {$x + 3.45}] [expr {$switch_y + 2.435}]
-        return
-    }
-
-    switch $kind {
-        a - v {
-            set feed_net VSS
-            set dump_net VDD
-        }
-        default {
-            set feed_net gfeed$kind
-            set dump_net gdump$kind
-        }
-    }
-    via $x $track_vgp
-    via $x $track_vcp
-    via [expr {$x + 1.955}] $::body_track([expr {$kind eq "v" ? "VCN" : "VGN"}])
-    via [expr {$x + 3.335}] $::body_track(VSS)
-    via $feed $::gate_track($feed_net)
-    via $dump $::gate_track($dump_net)
-}
-
-# both rows in one well, tapped under the centre rail and at the outer edges
-rect nwell [expr {-$array_edge - 0.2}] [expr {-$row_well}] [expr {$array_edge + 0.2}] $row_well
 set rail_end [expr {$bus_x(VDD) + $bus_width(VDD) / 2.0}]
-rail 0 $rail_half [expr {-$rail_end}] $rail_end [expr {-$rail_end}] $rail_end
-tap n [expr {-$array_edge}] $array_edge 0
-bus_reach VDD 0
-foreach side {1 -1} kinds [list $upper $lower] {
-    set index 0
-    foreach kind $kinds {
-        unit [expr {($index - 19) * $pitch}] $kind
-        incr index
-    }
-
-    # tracks over the rows, the same in both; the lower row has no bit 0, so its
-    # bit 0 tracks are tied to VDD
-    to_buses VGP $track_vgp
-    to_buses VCP $track_vcp
-    foreach net {VSS VGN VCN} {
-        to_buses $net $body_track($net)
-    }
-    foreach net $gate_nets {
-        if {$side < 0 && $net in {gfeed0 gdump0}} {
-            to_buses $net $gate_track($net) VDD
-        } else {
-            to_buses $net $gate_track($net)
-        }
-    }
-    tap n [expr {-$array_edge}] $array_edge $row_tap
-    horizontal metal1 $row_tap [expr {-$rail_end}] $rail_end 0.4
-    bus_reach VDD $row_tap
-}
-set side 1
-
-# substrate tap between the rows and the master, tied to the VSS buses in metal 2
-tap p [expr {-$array_edge}] $array_edge $row_substrate
-foreach end {-1 1} {
-    via [expr {$end * ($array_edge - 0.3)}] $row_substrate
-    horizontal metal2 $row_substrate [expr {$end * ($array_edge - 0.3)}] [expr {$end * ($bus_x(VSS) + 0.5)}]
-    via [expr {$end * $bus_x(VSS)}] $row_substrate 1.9
-}
-bus_reach VSS $row_substrate
-
-# master, each cascode on its sink's drain stripe
-set master_half [expr {([llength $masters] - 1) * $master_pitch / 2.0}]
-set index 0
-foreach kind $masters {
-    set x [expr {$index * $master_pitch - $master_half}]
-    set cascode_x [expr {$x + 6.5}]
-    place dentil_trim_sink $x $sink_row
-    place dentil_trim_cascode $cascode_x $cascode_row
-    vertical [expr {$x - 9.145}] [expr {$vss_rail + $vss_half - 0.1}] [expr {$sink_row - 4.5}]
-    vertical [expr {$x + 9.145}] [expr {$sink_row + 4.5}] [expr {$cascode_row - 4.5}]
-    gate_pad $x $vgn_gate
-    gate_pad $cascode_x $vcn_track
-
-    if {$kind eq "d"} {
-        # every terminal on VSS
-        rect metal1 [expr {$x - 9.26}] [expr {$sink_row + 4.3}] [expr {$x + 9.26}] [expr {$sink_row + 4.915}]
-        rect metal1 [expr {$cascode_x - 2.76}] [expr {$cascode_row + 4.3}] [expr {$cascode_x + 2.76}] [expr {$cascode_row + 4.915}]
-    } else {
-        via $x $vgn_gate
-        via $cascode_x $vcn_track
-        vertical [expr {$cascode_x - 2.645}] [expr {$cascode_row + 4.5}] $vgn_drain
-        via [expr {$cascode_x - 2.645}] $vgn_drain
-    }
-    incr index
-}
-
-# the gate line meets the cascode drains once, at the centre cell, and carries
-# no current, so VGN is read at the master's gates
-horizontal metal2 $vgn_gate [expr {-$master_half - 9.3}] [expr {$master_half + 9.3}]
-vertical 2.0 $vgn_gate $vgn_drain
-via 2.0 $vgn_gate
-via 2.0 $vgn_drain
-to_buses VGN $vgn_drain
-to_buses VCN $vcn_track
-
-# VCN diodes in two pairs, one on either side of the master, sources shared
-foreach centre $diode_pairs {
-    foreach x [list [expr {$centre - 10.145}] [expr {$centre + 10.145}]] {
-        place dentil_trim_diode $x $diode_row
-        gate_pad $x [expr {$diode_row + 0.725}]
-        via $x [expr {$diode_row + 0.725}]
-    }
-    vertical $centre [expr {$vss_rail + $vss_half - 0.1}] [expr {$diode_row - 0.45}]
-    foreach x [list [expr {$centre - 20.29}] [expr {$centre + 20.29}]] {
-        vertical $x $diode_row $vcn_track
-        via $x [expr {$diode_row + 0.725}]
-        via $x $vcn_track
-    }
-    horizontal metal2 [expr {$diode_row + 0.725}] [expr {$centre - 20.29}] [expr {$centre + 20.29}]
-}
-
-# VSS rail under the master, with the pin at its middle
 set vss_end [expr {$bus_x(VSS) + $bus_width(VSS) / 2.0}]
-rail $vss_rail $vss_half [expr {-$vss_end}] $vss_end [expr {-$array_edge}] $array_edge
-tap p [expr {-$array_edge}] $array_edge $vss_rail
-foreach end {-1 1} {
-    via [expr {$end * $bus_x(VSS)}] $vss_rail 1.9 [expr {2 * $vss_half - 0.4}]
-}
-bus_reach VSS $vss_rail
 
 # driver band: a strip of pfets with their gates up and a strip of nfets with
 # their gates down, each terminal on a track of its channel. Nets of one
-# section use the same tracks in every section; links join a net's channels.
+# section use the same tracks in every section; links join a net's channels,
+# and the links of the switch gates go on into the unit rows.
 proc band_device {type w l} {
     set name [string map {. p} dentil_trim_${type}_${w}_${l}]
     if {![info exists ::shift($name)]} {
@@ -385,16 +225,16 @@ proc band_device {type w l} {
 }
 
 proc track_y {channel net} {
-    set slots $::slots($channel)
-    set global [lsearch [list $::global_net($channel)] $net]
-    if {$global >= 0} {
+    if {$net eq $::global_net($channel)} {
         return $::channel_top($channel)
     }
-    set index [lsearch $slots $net]
+    set index [lsearch -exact $::slots($channel) $net]
     if {$index < 0} {
         error "no $channel track for $net"
     }
-    return [expr {$::channel_top($channel) - 0.6 * ($index + 1)}]
+    # the centre VDD rail is wide
+    set first [expr {$channel eq "P" ? 1.2 : 0.6}]
+    return [expr {$::channel_top($channel) - $first - 0.6 * $index}]
 }
 
 proc reach {channel net x} {
@@ -429,7 +269,7 @@ proc strip {type devices x suffix} {
         }
         set nets {}
         foreach net [list $left $gate $right] {
-            lappend nets [expr {$net in {- VDD VSS slewp slewn VGP VCN} ? $net : "$net$suffix"}]
+            lappend nets [expr {$net in {- VDD VSS slewp slewn VGP} ? $net : "$net$suffix"}]
         }
         lassign $nets left gate right
         if {$type eq "p"} {
@@ -453,7 +293,17 @@ proc strip {type devices x suffix} {
 
 array set global_net {top slewp P VDD N VSS bottom slewn}
 
-# links as {net channels}, exit being the track to the buses
+# a link that enters a unit row keeps within 1.6 um of a column centre,
+# clear of the units' own gate lines in either row
+proc row_clear {x} {
+    set column [expr {round($x / $::pitch) * $::pitch}]
+    if {$x - $column > -1.6 && $x - $column < 1.6 - 1.8} {
+        return $x
+    }
+    return [expr {$column + $::pitch - 1.6}]
+}
+
+# links as {net channels}; upper and lower are the gate tracks of the unit rows
 proc section {p_devices n_devices slot_lists links x suffix} {
     array set ::slots $slot_lists
     set p_end [strip p $p_devices $x $suffix]
@@ -461,17 +311,31 @@ proc section {p_devices n_devices slot_lists links x suffix} {
     set link_x [expr {max($p_end, $n_end) + 0.6}]
     foreach link $links {
         lassign $link net channels
-        if {$net ni {slewp slewn VGP VCN}} {
+        if {$net ni {slewp slewn VGP}} {
             set net $net$suffix
+        }
+        if {"upper" in $channels && ![info exists rows_entered]} {
+            set link_x [row_clear $link_x]
+            set rows_entered 1
         }
         set heights {}
         foreach channel $channels {
-            if {$channel eq "exit"} {
-                set y $::exit_track($net)
-                lappend ::exits $net $link_x
-            } else {
-                set y [track_y $channel $net]
-                reach $channel $net $link_x
+            switch $channel {
+                upper {
+                    set y [expr {$::row_offset - $::gate_track($net)}]
+                    lappend ::row_links($net) $link_x
+                }
+                lower {
+                    set y [expr {$::gate_track($net) - $::row_offset}]
+                }
+                exit {
+                    set y $::vgp_exit
+                    lappend ::exits $link_x
+                }
+                default {
+                    set y [track_y $channel $net]
+                    reach $channel $net $link_x
+                }
             }
             lappend heights $y
             via $link_x $y
@@ -482,9 +346,11 @@ proc section {p_devices n_devices slot_lists links x suffix} {
     return [expr {$link_x + 0.4}]
 }
 
+# bits, the lowest in the middle; the two switch gate links of a bit have its
+# trim links between them, because they swing in opposite directions
 set exits {}
 set x $band_left
-for {set bit 0} {$bit < 5} {incr bit} {
+foreach bit $band_order {
     set weight [expr {1 << $bit}]
     set p_devices [list \
         {1.5 0.6 VDD TRIM trimb 0} \
@@ -507,13 +373,13 @@ for {set bit 0} {$bit < 5} {incr bit} {
         P [list trimb$bit feedq$bit gfeed$bit dumpq$bit gdump$bit] \
         N [list trimb$bit gfeed$bit gdump$bit feedn$bit dumpn$bit] \
         bottom [list TRIM$bit gdump$bit gfeed$bit trimb$bit]]
+    set rows [expr {$bit == 0 ? "upper" : "upper lower"}]
     set section_left($bit) $x
-    set x [section $p_devices $n_devices $slot_lists {
-        {TRIM {top bottom}}
-        {trimb {top P N bottom}}
-        {gfeed {exit top P N bottom}}
-        {gdump {exit top P N bottom}}
-    } $x $bit]
+    set x [section $p_devices $n_devices $slot_lists [list \
+        [list gfeed [concat $rows top P N bottom]] \
+        {TRIM {top bottom}} \
+        {trimb {top P N bottom}} \
+        [list gdump [concat $rows top P N bottom]]] $x $bit]
 }
 
 # slew bias
@@ -530,44 +396,234 @@ set x [section {
 } $x ""]
 set band_right $x
 
-# band tracks
+# band tracks, the centre VDD rail and the VGP line from the buses
 foreach key [array names track_low] {
+    if {$key eq "P,VDD"} continue
     set y $track_at($key)
     horizontal metal2 $y [expr {$track_low($key) - 0.13}] [expr {$track_high($key) + 0.13}]
 }
-foreach {net x} $exits {
-    set y $exit_track($net)
-    horizontal metal2 $y [expr {-$bus_x($net) - $bus_width($net) / 2.0}] [expr {$x + 0.13}]
-    via [expr {-$bus_x($net)}] $y [expr {$bus_width($net) - 0.1}]
-    bus_reach $net $y -1
+rail 0 0.6 [expr {-$rail_end}] $rail_end 0 0
+foreach end {-1 1} {
+    via [expr {$end * $bus_x(VDD)}] 0 1.9 1.0
 }
-to_buses VDD [track_y P VDD]
+bus_reach VDD 0
+to_buses VGP $vgp_exit
 to_buses VSS [track_y N VSS]
 
-# band well and taps; the middle taps stay in local interconnect under the
-# stubs and meet their rails at the band's ends
+# band well and taps; the taps stay in local interconnect under the stubs
+# and links, and meet their rails at the band's ends
 rect nwell [expr {$band_left - 1.5}] $band_well_bottom [expr {$band_right + 1.5}] $band_well_top
-tap n [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $band_tap
-horizontal metal1 $band_tap [expr {-$rail_end}] $rail_end 0.4
-bus_reach VDD $band_tap
 tap n [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $ntap_row 0
 tap p [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $ptap_row 0
-tap p [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $band_bottom_tap
-horizontal metal1 $band_bottom_tap [expr {-$vss_end}] $vss_end 0.4
-bus_reach VSS $band_bottom_tap
+tap p [expr {$band_left - 1.2}] [expr {$band_right + 1.2}] $band_bottom_tap 0
 foreach x [list [expr {$band_left - 0.8}] [expr {$band_right + 0.8}]] {
     mcon $x $ntap_row
-    vertical $x $ntap_row [track_y P VDD]
-    via $x [track_y P VDD]
+    vertical $x $ntap_row 0
+    via $x 0
     mcon $x $ptap_row
-    vertical $x $ptap_row [track_y N VSS]
+    mcon $x $band_bottom_tap
+    vertical $x $band_bottom_tap $ptap_row
     via $x [track_y N VSS]
 }
 
+# one unit: mirror, cascode and the feed and dump switches on one diffusion,
+# with the cascode drain straight into the switches' shared stripe
+proc unit {x kind} {
+    global mirror_y cascode_y switch_y track_vgp track_vcp gate_top
+    set left [expr {$x - 2.645}]
+    set right [expr {$x + 2.645}]
+    set feed [expr {$x + 2.3}]
+    set dump [expr {$x + 2.99}]
+    place dentil_trim_mirror $x $mirror_y
+    place dentil_trim_mirror $x $cascode_y
+    place dentil_trim_switch $feed $switch_y
+    place dentil_trim_switch $dump $switch_y
+
+    vertical $right [expr {$::rail_half - 0.1}] [expr {$mirror_y - 2.0}]
+    vertical $left [expr {$mirror_y + 2.0}] [expr {$cascode_y - 2.0}]
+    vertical $right [expr {$cascode_y + 2.0}] [expr {$switch_y - 2.0}]
+    mcon $x $track_vgp
+    mcon $x $track_vcp
+    foreach gate [list $feed $dump] {
+        vertical $gate [expr {$switch_y + 2.32}] $gate_top
+    }
+
+    if {$kind eq "d"} {
+        # every terminal on VDD
+        foreach row [list $mirror_y $cascode_y] {
+            rect metal1 [expr {$x - 2.76}] [expr {$row + 1.8}] [expr {$x + 2.76}] [expr {$row + 2.435}]
+        }
+        rect metal1 [expr {$x + 1.84}] [expr {$switch_y + 1.8}] [expr {$x + 3.45}] [expr {$switch_y + 2.435}]
+        return
+    }
+
+    switch $kind {
+        a - v {
+            set feed_net VSS
+            set dump_net VDD
+        }
+        default {
+            set feed_net gfeed$kind
+            set dump_net gdump$kind
+        }
+    }
+    via $x $track_vgp
+    via $x $track_vcp
+    via [expr {$x + 1.955}] $::body_track([expr {$kind eq "v" ? "VCN" : "VGN"}])
+    via [expr {$x + 3.335}] $::body_track(VSS)
+    via $feed $::gate_track($feed_net)
+    via $dump $::gate_track($dump_net)
+    lappend ::row_vias($feed_net) $feed
+    lappend ::row_vias($dump_net) $dump
+}
+
+# a switch gate track is live only between its bit's units and the link from
+# its driver; the rest of it is drawn all the same and tied to VDD
+proc gate_line {net links} {
+    set y $::gate_track($net)
+    set vdd_x $::bus_x(VDD)
+    set xs [concat [expr {[info exists ::row_vias($net)] ? $::row_vias($net) : {}}] $links]
+    if {$xs eq ""} {
+        horizontal metal2 $y [expr {-$vdd_x}] $vdd_x
+        foreach end {-1 1} {
+            via [expr {$end * $vdd_x}] $y 1.9
+        }
+        bus_reach VDD $y
+        return
+    }
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    horizontal metal2 $y $low $high
+    horizontal metal2 $y [expr {-$vdd_x}] [expr {$low - 0.5}]
+    horizontal metal2 $y [expr {$high + 0.5}] $vdd_x
+    foreach end {-1 1} {
+        via [expr {$end * $vdd_x}] $y 1.9
+    }
+    bus_reach VDD $y
+}
+
+# unit rows, each in a well tapped at both edges, VDD rail outside
+foreach frame [list [list 1 -1 $row_offset] [list -1 1 [expr {-$row_offset}]]] \
+        kinds [list $upper $lower] {
+    array unset row_vias
+    rect nwell [expr {-$array_edge - 0.2}] $well_outer [expr {$array_edge + 0.2}] $well_inner
+    rail 0 $rail_half [expr {-$rail_end}] $rail_end [expr {-$rail_end}] $rail_end
+    tap n [expr {-$array_edge}] $array_edge 0
+    bus_reach VDD 0
+    set index 0
+    foreach kind $kinds {
+        unit [expr {($index - 19) * $pitch}] $kind
+        incr index
+    }
+
+    to_buses VGP $track_vgp
+    to_buses VCP $track_vcp
+    foreach net {VSS VGN VCN} {
+        to_buses $net $body_track($net)
+    }
+    to_buses VSS $gate_track(VSS)
+    to_buses VDD $gate_track(VDD)
+    foreach net [lrange $gate_nets 2 end] {
+        set links {}
+        if {[info exists row_vias($net)]} {
+            foreach x $row_links($net) {
+                lappend links [expr {[lindex $frame 0] * $x}]
+            }
+        }
+        gate_line $net $links
+    }
+
+    # inner tap in local interconnect under the links, fed at one end
+    tap n [expr {-$array_edge}] $array_edge $inner_tap 0
+    set x [expr {0.4 - $array_edge}]
+    mcon $x $inner_tap
+    vertical $x $inner_tap $gate_track(VDD)
+    via $x $gate_track(VDD)
+}
+set frame {1 1 0}
+
+# substrate tap between the lower row and the master, tied to the VSS buses in metal 2
+tap p [expr {-$array_edge}] $array_edge $row_substrate
+foreach end {-1 1} {
+    via [expr {$end * ($array_edge - 0.3)}] $row_substrate
+    horizontal metal2 $row_substrate [expr {$end * ($array_edge - 0.3)}] [expr {$end * ($bus_x(VSS) + 0.5)}]
+    via [expr {$end * $bus_x(VSS)}] $row_substrate 1.9
+}
+bus_reach VSS $row_substrate
+
+# master, each cascode on its sink's drain stripe
+set master_half [expr {([llength $masters] - 1) * $master_pitch / 2.0}]
+set index 0
+foreach kind $masters {
+    set x [expr {$index * $master_pitch - $master_half}]
+    set cascode_x [expr {$x + 6.5}]
+    place dentil_trim_sink $x $sink_row
+    place dentil_trim_cascode $cascode_x $cascode_row
+    vertical [expr {$x - 9.145}] [expr {$vss_rail + $vss_half - 0.1}] [expr {$sink_row - 4.5}]
+    vertical [expr {$x + 9.145}] [expr {$sink_row + 4.5}] [expr {$cascode_row - 4.5}]
+    mcon $x $vgn_gate
+    mcon $cascode_x $vcn_track
+
+    # Magic's resistance extraction joins a source at the middle of its gate
+    # edge, and with one contact column a sink saw about 96 ohm there, which
+    # the bank's sinks do not. A second column on a widened source brings it to 10 ohm.
+    set outer [expr {$x - 9.29}]
+    rect ndiff [expr {$outer - 0.8}] [expr {$sink_row - 4.5}] $outer [expr {$sink_row + 4.5}]
+    rect li [expr {$outer - 0.655}] [expr {$sink_row - 4.5}] [expr {$x - 9.06}] [expr {$sink_row + 4.5}]
+    rect ndc [expr {$outer - 0.575}] [expr {$sink_row - 4.3}] [expr {$outer - 0.405}] [expr {$sink_row + 4.3}]
+    rect metal1 [expr {$outer - 0.64}] [expr {$sink_row - 4.5}] [expr {$x - 9.03}] [expr {$sink_row + 4.5}]
+    rect mcon [expr {$outer - 0.575}] [expr {$sink_row - 4.2}] [expr {$outer - 0.405}] [expr {$sink_row + 4.2}]
+
+    if {$kind eq "d"} {
+        # every terminal on VSS
+        rect metal1 [expr {$x - 9.26}] [expr {$sink_row + 4.3}] [expr {$x + 9.26}] [expr {$sink_row + 4.915}]
+        rect metal1 [expr {$cascode_x - 2.76}] [expr {$cascode_row + 4.3}] [expr {$cascode_x + 2.76}] [expr {$cascode_row + 4.915}]
+    } else {
+        via $x $vgn_gate
+        via $cascode_x $vcn_track
+        vertical [expr {$cascode_x - 2.645}] [expr {$cascode_row + 4.5}] $vgn_drain
+        via [expr {$cascode_x - 2.645}] $vgn_drain
+    }
+    incr index
+}
+
+# the gate line meets the cascode drains once, at the centre cell, and carries
+# no current, so VGN is read at the master's gates
+horizontal metal2 $vgn_gate [expr {-$master_half - 9.3}] [expr {$master_half + 9.3}]
+vertical 2.0 $vgn_gate $vgn_drain
+via 2.0 $vgn_gate
+via 2.0 $vgn_drain
+to_buses VGN $vgn_drain
+to_buses VCN $vcn_track
+
+# VCN diodes in two pairs, one on either side of the master, sources shared
+foreach centre $diode_pairs {
+    foreach x [list [expr {$centre - 10.145}] [expr {$centre + 10.145}]] {
+        place dentil_trim_diode $x $diode_row
+        mcon $x [expr {$diode_row + 0.725}]
+        via $x [expr {$diode_row + 0.725}]
+    }
+    vertical $centre [expr {$vss_rail + $vss_half - 0.1}] [expr {$diode_row - 0.45}]
+    foreach x [list [expr {$centre - 20.29}] [expr {$centre + 20.29}]] {
+        vertical $x $diode_row $vcn_track
+        via $x [expr {$diode_row + 0.725}]
+        via $x $vcn_track
+    }
+    horizontal metal2 [expr {$diode_row + 0.725}] [expr {$centre - 20.29}] [expr {$centre + 20.29}]
+}
+
+# VSS rail under the master, with the pin at its middle
+rail $vss_rail $vss_half [expr {-$vss_end}] $vss_end [expr {-$array_edge}] $array_edge
+tap p [expr {-$array_edge}] $array_edge $vss_rail
+foreach end {-1 1} {
+    via [expr {$end * $bus_x(VSS)}] $vss_rail 1.9 [expr {2 * $vss_half - 0.4}]
+}
+bus_reach VSS $vss_rail
+
 # guard ring on VSS around the cell
 set ring_half [expr {$bus_edge + 1.0}]
-set ring_top [expr {$row_well + 1.2}]
-set ring_bottom [expr {$band_bottom_tap - 1.3}]
+set ring_top [expr {$row_offset - $well_outer + 1.2}]
+set ring_bottom [expr {$vss_rail - $vss_half - 1.3}]
 foreach y [list $ring_top $ring_bottom] {
     tap p [expr {-$ring_half - 0.3}] [expr {$ring_half + 0.3}] $y 0
     foreach end {-1 1} {
