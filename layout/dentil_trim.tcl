@@ -323,10 +323,11 @@ proc section {p_devices n_devices slot_lists links x suffix} {
             switch $channel {
                 upper {
                     set y [expr {$::row_offset - $::gate_track($net)}]
-                    lappend ::row_links($net) $link_x
+                    lappend ::row_links(upper,$net) $link_x
                 }
                 lower {
                     set y [expr {$::gate_track($net) - $::row_offset}]
+                    lappend ::row_links(lower,$net) $link_x
                 }
                 exit {
                     set y $::vgp_exit
@@ -503,7 +504,7 @@ proc gate_line {net links} {
 }
 
 # unit rows, each in a well tapped at both edges, VDD rail outside
-foreach frame [list [list 1 -1 $row_offset] [list -1 1 [expr {-$row_offset}]]] \
+foreach row {upper lower} frame [list [list 1 -1 $row_offset] [list -1 1 [expr {-$row_offset}]]] \
         kinds [list $upper $lower] {
     array unset row_vias
     rect nwell [expr {-$array_edge - 0.2}] $well_outer [expr {$array_edge + 0.2}] $well_inner
@@ -525,8 +526,8 @@ foreach frame [list [list 1 -1 $row_offset] [list -1 1 [expr {-$row_offset}]]] \
     to_buses VDD $gate_track(VDD)
     foreach net [lrange $gate_nets 2 end] {
         set links {}
-        if {[info exists row_vias($net)]} {
-            foreach x $row_links($net) {
+        if {[info exists row_links($row,$net)]} {
+            foreach x $row_links($row,$net) {
                 lappend links [expr {[lindex $frame 0] * $x}]
             }
         }
