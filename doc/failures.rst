@@ -244,3 +244,42 @@ A unit's cascode drain sits 7.2 mV to 8.0 mV lower into the dump than into VGN
 against 0.35 V. A dump switch of W 3.2 brought this to 3.2 mV at tt but lowered
 the undershoot to 0.941, because the two switches no longer share a unit's
 current equally while both conduct. Both switches stay W 4 L 0.4.
+
+Switch gate wire on the drawn trim cell
+---------------------------------------
+The first drawing of the two-row trim cell spread every bit over both rows and
+fed the switch gates from a driver band under the master through buses at both
+ends of the rows. ``signoff sim signoff/dentil.toml trim_step --corner
+tt_1v80_27C`` on its extraction read an overshoot of 1.241 and a settling time of
+5.13 us, against 1.0001 and 2.9 us on the schematic. Each feed and dump gate net
+carried 99 fF (bit 0) to 211 fF (bit 4) of wire, so the small bits, whose
+drivers are sized for one or two switch gates of about 16 fF each, moved several
+times slower than bit 4 and the make before break was lost. The same
+capacitances to VSS on a scratch copy of the schematic read 1.09 at tt, and the
+rest came from the feed and dump lines of a bit running side by side. The
+drivers now sit between the two unit rows, the units of each bit are grouped at
+the centre beside their driver, and a gate track is live only over its bit's
+units, the rest of it being tied to VDD. The nets now carry 26 fF (bit 0) to
+77 fF (bit 4), and the same run reads 1.0128 and 3.34 us.
+
+Master source resistance in the wire-resistance run
+----------------------------------------------------
+A scratch copy of ``signoff/dentil_trim.toml`` with ``parasitics = "rc"``, run as
+``signoff run SCRATCH.toml --only spec -j 2``, read ``trim_gain`` at 0.0499% (tt),
+0.0510% (ss) and 0.0474% (ff) against 0.05% on the first two-row drawing. Magic
+joins a device's source at the middle of its gate edge and reaches the contacts
+through the diffusion, so with the generator's single contact column each master
+sink source sat 96 ohm from the VSS pin, whatever the width of the rail. The
+bank's sinks, which have no such resistance, then saw the master's gate voltage
+raised by about 20 uV for each microampere of master current, which widened the
+gain between codes 0 and 31. A second contact column on a widened source diffusion
+brings the source to 10 ohm from the pin, and with the rest of the final drawing
+the same scratch run reads 0.0053% (tt), 0.0032% (ss) and 0.0098% (ff).
+
+Unit nodes out of reach on the extracted trim cell
+--------------------------------------------------
+``trim_step`` printed the shift of two unit cascode drains between feeding VGN
+and feeding the dump, probed as ``v(xdut.xtrim.xua22.c)``. On the extracted cell
+the node is named ``xua22_c``, and the probe voided the run (tt). The figure was taken
+out of the deck, and its schematic values stand in the note on the dump switch
+above.

@@ -3,10 +3,9 @@
 # the lower row is the upper one turned by 180 degrees about the centre, so
 # every set has its centroid there. Bit 0 sits alone in the centre column of
 # the upper row, with a dummy under it.
-# The bits are grouped at the centre, next to their drivers, so that the gate
-# lines of each bit carry wire in about the proportion of its units. The
-# switches of all bits must move in step for the make before break, and wire
-# on the small bits slowed them enough to lift a sink to 1.24 of its current.
+# The bits are grouped at the centre beside their drivers, so that each bit's
+# gate lines carry wire in about the proportion of its units. The make before
+# break needs the switches of every bit to move in step.
 set upper [list d a v a v a v a v 4 4 4 4 4 4 4 4 2 2 0 1 3 3 3 3 \
     v a a v a a v a a v a a d d]
 set lower [lreplace $upper 19 19 d]
@@ -63,7 +62,8 @@ set ptap_row -3.8
 set band_bottom_tap -25.6
 set band_order {4 2 0 1 3}
 
-# coordinates of the upper row are turned by 180 degrees for the lower one
+# drawing frame as x sign, y sign and y offset; each row is drawn in its own
+# coordinates, the lower one turned by 180 degrees against the upper
 set frame {1 1 0}
 
 proc grid {value} {
@@ -176,15 +176,14 @@ proc bus_reach {net y {ends {-1 1}}} {
     }
 }
 
-proc to_buses {net y {bus ""}} {
-    if {$bus eq ""} {set bus $net}
-    set x $::bus_x($bus)
-    set half [expr {$::bus_width($bus) / 2.0}]
+proc to_buses {net y} {
+    set x $::bus_x($net)
+    set half [expr {$::bus_width($net) / 2.0}]
     horizontal metal2 $y [expr {-$x - $half}] [expr {$x + $half}]
     foreach end {-1 1} {
         via [expr {$end * $x}] $y [expr {2 * $half - 0.1}]
     }
-    bus_reach $bus $y
+    bus_reach $net $y
 }
 
 drc off
@@ -483,20 +482,21 @@ proc unit {x kind} {
 proc gate_line {net links} {
     set y $::gate_track($net)
     set vdd_x $::bus_x(VDD)
-    set xs [concat [expr {[info exists ::row_vias($net)] ? $::row_vias($net) : {}}] $links]
-    if {$xs eq ""} {
-        horizontal metal2 $y [expr {-$vdd_x}] $vdd_x
-        foreach end {-1 1} {
-            via [expr {$end * $vdd_x}] $y 1.9
-        }
-        bus_reach VDD $y
-        return
+    set xs $links
+    if {[info exists ::row_vias($net)]} {
+        lappend xs {*}$::row_vias($net)
     }
-    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    horizontal metal2 $y $low $high
-    horizontal metal2 $y [expr {-$vdd_x}] [expr {$low - 0.5}]
-    horizontal metal2 $y [expr {$high + 0.5}] $vdd_x
+    if {$xs eq ""} {
+        set dead [list [expr {-$vdd_x}] $vdd_x]
+    } else {
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        horizontal metal2 $y $low $high
+        set dead [list [expr {-$vdd_x}] [expr {$low - 0.5}] [expr {$high + 0.5}] $vdd_x]
+    }
+    foreach {from to} $dead {
+        horizontal metal2 $y $from $to
+    }
     foreach end {-1 1} {
         via [expr {$end * $vdd_x}] $y 1.9
     }
