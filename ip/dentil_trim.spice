@@ -12,7 +12,7 @@ xd VSS DUMP c VDD sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8
 * a switch into VGN conducts near threshold with its well on VDD and drops 0.28 v to 0.39 v.
 * every copy into VGN sees the same drop, and its cascode still keeps 0.26 v of saturation margin at ss 1.62 v.
 * a switched copy whose bit is clear keeps its current flowing into VSS, so its mirror and cascode never leave saturation.
-* both switches run saturated, so the cascode drain sits 7 mv to 8 mv lower into VSS than into VGN (trim_step, three corners).
+* both switches run saturated, so the cascode drain sits 7 mv to 8 mv lower into VSS than into VGN (schematic, three corners).
 
 * always on, 24 copies, dump switch held off
 xua02 VDD VSS VGP VCP VSS VDD VGN dentil_trim_unit
