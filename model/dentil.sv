@@ -3,13 +3,13 @@
 module dentil #(
   // measured by the model bench; the defaults are its tt figures at 1.8 V
   // (signoff sim signoff/dentil.toml model --corner tt_1v80_27C, extracted core)
-  parameter real I_UNTRIMMED = 0.994826e-6,   // sink current at code 16, 27 C, 1.8 V (A)
-  parameter real TEMP_EXPONENT = 0.0229714,   // d ln I / d ln T at 27 C
-  parameter real TEMP_CURVATURE = 0.451039,   // change of that exponent per unit of ln(T / 300.15 K)
-  parameter real SUPPLY_SLOPE = 0.00150634,   // relative change of I per volt about 1.8 V
-  parameter real I_OFF = 0.369459e-9,         // sink current while the core is off (A)
-  parameter real T_SUPPLY = 9.779e-6,         // VDD reaching VDD_MIN to the sinks within 2% (s)
-  parameter real T_ENABLE = 10.946e-6,        // EN rising to the sinks within 2% (s)
+  parameter real I_UNTRIMMED = 0.996766e-6,   // sink current at code 16, 27 C, 1.8 V (A)
+  parameter real TEMP_EXPONENT = 0.0217092,   // d ln I / d ln T at 27 C
+  parameter real TEMP_CURVATURE = 0.457926,   // change of that exponent per unit of ln(T / 300.15 K)
+  parameter real SUPPLY_SLOPE = 0.00151915,   // relative change of I per volt about 1.8 V
+  parameter real I_OFF = 0.363378e-9,         // sink current while the core is off (A)
+  parameter real T_SUPPLY = 14.339e-6,        // VDD reaching VDD_MIN to the sinks within 2% (s)
+  parameter real T_ENABLE = 15.056e-6,        // EN rising to the sinks within 2% (s)
   parameter real VDD_MIN = 1.62             // least supply of the operating range (V)
 ) (
   input  real  VDD,
