@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, and a second set of cases was
 worked from the plan and the specification later. Neither round simulated
 anything. A third round was held on the first circuit itself, with its netlists
-and waveforms. Each case below was then checked against the circuit and benches that
+and waveforms, and a fourth on the drawn core. Each case below was then checked against the circuit and benches that
 are in this repository, and the last column names the test or run that covers it.
 
 Plan review
@@ -213,3 +213,117 @@ ramp, EN-low pulses of 1 us to 30 us).
        2 us at 500 us and restarts from whatever level they kept. Scratch runs with pulses
        of 1 us, 3 us, 10 us and 30 us stayed at an overshoot of 1.13 or less.
      - ``spec:startup`` and ``start_overshoot``, every corner
+
+Review of the drawn core
+------------------------
+
+The IP was driven through events that no row covered then (trim changes while
+running, EN pulses, supply steps, column steps), with the current sensed at the
+SINK pin itself, and both drawn cells were read from their GDS and extracted
+once with wire resistance. Findings 15 to 21 are repaired here. The figures
+below come from run CI (extracted core) and run SCH (schematic) of the
+datasheet, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - A trim change while running (15 to 16, 16 to 15, 15 to 31, 31 to 0)
+       drove SINK0 at its pin to 2.2 (ss) to 3.3 (ff) times the higher settled
+       current and down to 0.18 of the lower, and it took 3.5 us to 3.8 us to
+       return within 1%. A unit whose switch was off held its mirror and
+       cascode in deep triode, and the next change emptied that charge into the
+       gate lines.
+     - serious, every column kicked at a mode change
+     - Each switched unit has a second PMOS switch into VSS and always carries
+       its current, so its mirror and cascode stay saturated whatever its bit.
+       Two cross-coupled NOR gates for each bit make the new path before they
+       break the old one, and current-starved outputs move the master current
+       over about 1 us, because any fast move of VGN shows at every SINK pin.
+       The gate filters of finding 16 smooth what is left. Trim law, range,
+       step and table are unchanged (trim table gains within 0.00003%).
+     - project rows ``trim_step_overshoot`` (1.1), ``trim_step_undershoot``
+       (0.9) and ``trim_step_settle`` (5 us), every corner: 1.0004 to 1.027, 0.953 to
+       0.987 and 3.30 us to 4.20 us (CI); planted fault ``trim_unit_dump_on_feed``
+   * - 16
+     - Seven pixel gates stepping by 0.6 V in 10 ns moved VCN by 127 mV (ff)
+       to 180 mV (ss), and the eighth sink rose 16% to 24% and took 1.2 us
+       to 1.4 us to return within 1%.
+     - serious, every row change
+     - VCN has 18 pF of nfet capacitance and 2 uA of diode current (16 unit
+       copies into four W 0.9 L 20 diodes). A capacitor on VGN big enough for
+       the row change (about 90 pF) slowed a code change to 7.8 us at ss, so
+       each sink's gate is fed from VGN through its own W 0.42 L 12 nfet
+       filter, whose gate line is VDD filtered by a long pfet into 1.7 pF, and
+       VGN keeps one 11 pF capacitor. Start-up at ss rose from 24.4 us to
+       31.1 us (SCH).
+     - project rows ``column_step_deviation`` (5%) and ``column_step_settle``
+       (0.5 us), every corner: 1.75% to 2.73% and 0.035 us to
+       0.044 us (CI); planted fault
+       ``bank_vcn_caps_on_vgn``
+   * - 17
+     - ``dentil_trim`` extracted with wire resistance read ``trim_gain`` 0.124%
+       to 0.136% against 0.05%. The master's VSS return ran to a pin at the
+       far end, VGN was taken from the track that carried the unit current,
+       and VDD fed the mirror rail from one end.
+     - serious for the cell's own row
+     - Redrawn. The VDD pin sits at the centre on metal 3 and the VSS pin at
+       the middle of its rail, the rails are strapped at both ends, and VGN
+       is taken at the master's gates (Kelvin). Each master sink source has a
+       second contact column, because with one column it sat 96 ohm from the
+       VSS pin and the first two-row drawing read 0.0510% at ss with wire
+       resistance.
+     - scratch copy of ``signoff/dentil_trim.toml`` with ``parasitics =
+       "rc"``, ``signoff run SCRATCH --only spec -j 2``: 0.0053% (tt),
+       0.0032% (ss) and 0.0098% (ff); 0.0002% to 0.0041% with capacitance
+       only (TRM)
+   * - 18
+     - In ``dentil_scm`` M1 and M2 sat side by side, centres 11.2 um apart,
+       not in common centroid.
+     - serious, a breach of the specification
+     - M1 and M2 are two W 4.3 L 20 units each (the same W/L of 0.43 and the
+       same model bin as the former W 4.3 L 10), in two rows above and below
+       the W 8 L 3 array, cross-coupled, with dummies. Every matched set of the
+       cell has its centroid at one point, measured on the GDS.
+     - ``scm_core_current`` 0.985 uA to 1.028 uA (SCM); ``acm`` card UTE 1.86
+       and 1.81 (CI)
+   * - 19
+     - ``dentil_scm`` extracted with wire resistance moved I_C by -0.64% (ff)
+       to -0.81% (ss), 0.974 uA against the row's 0.97 uA.
+     - moderate
+     - VSS, XMI and XWI join buses on both sides of every row, VSS is 2.0 um
+       and XMI and XWI 1.5 um wide with several cuts a via, and VSS is
+       labelled at the middle of both buses. What remains is mostly the
+       resistance of each device's own source and drain.
+     - scratch copy of ``signoff/dentil_scm.toml`` with ``parasitics = "rc"``,
+       ``signoff run SCRATCH --only spec -j 2``: 0.994 uA (tt), 0.981 uA (ss)
+       and 1.025 uA (ff), 0.27% to 0.34% below capacitance only
+   * - 20
+     - The W 8 L 3 rows carried different metal-2 tracks over their gates (40%
+       and 13.5% of W).
+     - moderate
+     - Every row of one unit size carries the same tracks at the same offsets,
+       a track that a row does not use tied to VSS. Metal 2 covers 45.75% of
+       every W 8 L 3 gate and 56.98% of every M1 and M2 unit.
+     - drawn cell, coverage measured on the GDS with a KLayout script that is
+       not kept
+   * - 21
+     - ``dentil_trim`` was 408 um x 44 um, and its single row doubled the rail
+       lengths.
+     - minor
+     - The units fill two rows of 39 columns, the lower row the upper one
+       turned by 180 degrees about the centre, with the drivers between them.
+       The units of each bit are grouped about the centre rather than spread
+       along the rows, because spread gate lines carried 99 fF to 211 fF and
+       the drivers of the small bits lost their make before break (extracted
+       ``trim_step`` overshoot 1.241 at tt). Every set has its centroid at the
+       centre, measured on the GDS, except bit 0, a single unit 44.6 um above
+       it. With 12 more unit copies, a second switch in every unit and 14
+       driver devices a bit, the cell is 37556 um2 (271.6 um x 138.2 um).
+     - area printed by signoff (TRM)

@@ -36,56 +36,71 @@ greatest value over the corners where the row runs.
 
 | Row | Limit | Schematic | Extracted core | Corners |
 |---|---|---|---|---|
-| Trimmed current error | 4% | 0.52% to 0.90% | 0.52% to 0.90% | all three, 1.8 V, 27 C |
-| Untrimmed current (code 16) | printed | 0.981 uA to 1.009 uA | 0.981 uA to 1.009 uA | all three, 1.8 V, 27 C |
-| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.82% to 1.95% | 1.82% to 1.95% | all three, 1.8 V |
-| Line, 1.62 V to 1.98 V | 2% | 0.12% to 0.14% | 0.13% to 0.14% | all three |
+| Trimmed current error | 4% | 0.33% to 1.03% | 0.33% to 1.03% | all three, 1.8 V, 27 C |
+| Untrimmed current (code 16) | printed | 0.983 uA to 1.010 uA | 0.983 uA to 1.010 uA | all three, 1.8 V, 27 C |
+| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.82% to 1.95% | 1.81% to 1.95% | all three, 1.8 V |
+| Line, 1.62 V to 1.98 V | 2% | 0.13% to 0.15% | 0.14% to 0.16% | all three |
 | Compliance, 0.4 V to 1.5 V | 1% | 0.042% | 0.042% | ss, 1.62 V, 0 C |
-| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.45% | 0.47% | tt |
-| Start-up after a 10 us ramp to 1.62 V | 50 us | 20.0 us to 24.4 us | 20.2 us to 24.7 us | all three |
-| Supply current with eight sinks | 32 uA | 19.6 uA | 19.6 uA | tt |
-| Sink error at code 16 | 5% | 0.53% | 0.53% | tt |
+| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.55% | 0.54% | tt |
+| Start-up after a 10 us ramp to 1.62 V | 50 us | 25.2 us to 31.1 us | 25.5 us to 31.7 us | all three |
+| Supply current with eight sinks | 32 uA | 23.3 uA | 23.3 uA | tt |
+| Sink error at code 16 | 5% | 0.33% | 0.33% | tt |
 | Sink spread over column levels | 2% | 0.010% to 0.020% | 0.010% to 0.020% | all three |
 | Core loop gain | 0.9 | 0.47 to 0.51 | 0.47 to 0.51 | all three |
-| Model against transistors, trimmed, 10 C to 80 C | 2% | not run | 0.101% to 0.103% | all three, 1.8 V |
+| Model against transistors, trimmed, 10 C to 80 C | 2% | 0.100% to 0.102% | 0.100% to 0.102% | all three, 1.8 V |
 
 The project adds its own rows for cases found in design review, in the same
-runs:
+runs. Fast events (a code change, a row change) are sensed at the SINK pin,
+through a 0 V source between the pin and its column.
 
 | Row | Limit | Schematic | Extracted core | Corners |
 |---|---|---|---|---|
-| Start overshoot, peak sink current over settled | 1.2 | 1.067 to 1.133 | 1.052 to 1.107 | all three, 1.62 V and 1.98 V |
-| Trimmed current error, 20 mismatch samples | 4% each | 0.21% to 2.16% | 0.44% to 2.56% | all three, 1.8 V, 27 C |
-| Untrimmed current, sigma of the same 20 samples | printed | 0.0220 uA to 0.0226 uA | 0.0220 uA to 0.0227 uA | all three, 1.8 V, 27 C |
-| Start-up, 20 mismatch samples | 50 us each | 23.3 us to 25.7 us | 22.7 us to 26.3 us | ss, 1.62 V, 0 C |
-| Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.27 nA | all three, 1.62 V |
-| Supply current with EN low | 100 nA | 0.32 nA to 0.61 nA | 0.33 nA to 0.62 nA | all three, 1.62 V |
+| Trim change while running, peak over the higher settled current | 1.1 | 1.0001 | 1.0004 to 1.027 | all three |
+| Trim change while running, dip under the lower settled current | 0.9 or more | 0.991 to 0.994 | 0.953 to 0.987 | all three |
+| Trim change while running, back within 1% | 5 us | 2.8 us to 3.7 us | 3.3 us to 4.2 us | all three |
+| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.77% to 2.75% | 1.75% to 2.73% | all three |
+| Row change, SINK0 back within 1% | 0.5 us | 0.035 us to 0.044 us | 0.035 us to 0.044 us | all three |
+| Start overshoot, peak sink current over settled | 1.2 | 1.001 to 1.003 | 1.001 to 1.002 | all three, 1.62 V and 1.98 V |
+| Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.10% | 0.37% to 2.30% | all three, 1.8 V, 27 C |
+| Untrimmed current, sigma of the same 20 samples | printed | 0.0171 uA to 0.0176 uA | 0.0233 uA to 0.0240 uA | all three, 1.8 V, 27 C |
+| Start-up, 20 mismatch samples | 50 us each | 28.9 us to 32.9 us | 29.5 us to 34.0 us | ss, 1.62 V, 0 C |
+| Sink current with EN low | 1 nA | 0.21 nA to 0.27 nA | 0.21 nA to 0.27 nA | all three, 1.62 V |
+| Supply current with EN low | 100 nA | 0.69 nA to 1.35 nA | 0.71 nA to 1.20 nA | all three, 1.62 V |
 | Ramp-phase current against a later restart | 2% | 0 | 0 | all three, 1.62 V |
-| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.018 mV to 0.019 mV | all three |
+| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.019 mV | all three |
 | SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
 | Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
 
-The schematic figures of the two sampled trim rows at ss and ff come from a
-separate `signoff run` of the same rows on the schematic at those two corners,
-made with `make crossings` before CI took them over. Mismatch spreads the untrimmed current by about 2.2% sigma and
-process by 0.981 uA to 1.009 uA, and over the 60 samples of the extracted core
-it lay between 0.942 uA (ss) and 1.047 uA (ff). The production trim returned
-codes 14 to 18 there, out of the 0 to 31 range.
+Both columns come from the runs of commit 4bb7867: the extracted core from
+`.ci/run` on a clean clone, the schematic from `signoff run --only spec -j 4`
+on a copy without the `layout` keys. Mismatch spreads the untrimmed current by
+about 2.4% sigma on the extracted core and 1.7% on the schematic, and process
+by 0.983 uA to 1.010 uA. Over the 60 samples of the extracted core the
+untrimmed current lay between 0.949 uA and 1.059 uA, and the production trim
+returned codes 14 to 18, out of the 0 to 31 range. The extracted netlists
+hold the dummies and another device order, so the fixed-seed draws fall on
+other devices, and a sigma from 20 samples is itself uncertain by about 16%.
+The gap between the two sigmas was not investigated further.
 
 Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
 `signoff/dentil_trim.toml`, in which signoff checks the layout against the
 kit's KLayout deck and Magic's full rules, matches it to its schematic, and
 simulates one row on the extracted cell with the other leaves as schematics.
-Both end `SIGNOFF PASS`.
+Both end `SIGNOFF PASS` in the same CI run. Each cell was also run once in a
+scratch copy of its configuration with `parasitics = "rc"` (wire resistance),
+`signoff run SCRATCH --only spec -j 2`: `dentil_scm` gave 0.981 uA to
+1.025 uA and `dentil_trim` 0.0032% to 0.0098%, both inside their limits.
 
 | Cell | Area | Wiring capacitance | Row | Limit | Extracted, over the three corners |
 |---|---|---|---|---|---|
-| `dentil_scm` | 2601 um2 (61.0 um x 42.6 um) | 268 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.982 uA to 1.027 uA |
-| `dentil_trim` | 18096 um2 (408.2 um x 44.3 um) | 1973 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.00005% to 0.0040% |
+| `dentil_scm` | 5050 um2 (102.2 um x 49.4 um) | 439 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.985 uA to 1.028 uA |
+| `dentil_trim` | 37556 um2 (271.6 um x 138.2 um) | 3761 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.0002% to 0.0041% |
 
 The crossings of process, supply and temperature outside the three corners
 (sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
-in `doc/crossings.rst`.
+in `doc/crossings.rst`. The record there belongs to the design before
+the gate lines and the trim array were repaired, and was not run again for this
+one.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
 their least, typical and greatest values, the trim procedure, start-up and
@@ -113,20 +128,21 @@ The `model` bench (`benches/model.tcl`) measures the coefficients on the
 extracted core at each corner, writes them to `model.params` in its run folder,
 runs the model in Icarus with them at the code that the production trim
 returns, and compares its sinks with the transistors' at 10 C to 80 C, which
-are not among the fitting points. From `signoff sim signoff/dentil.toml model
---corner CORNER --at vdd=1.8` (extracted core):
+are not among the fitting points. The coefficients below are those of the
+`model` bench in the CI run of commit 4bb7867 (extracted core, 1.8 V, each
+corner's `model.params`):
 
 | Coefficient | ss 0 C | tt 27 C | ff 85 C |
 |---|---|---|---|
-| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.98066 uA | 0.99483 uA | 1.0089 uA |
-| TEMP_EXPONENT | 0.0263 | 0.0230 | 0.0197 |
-| TEMP_CURVATURE | 0.451 | 0.451 | 0.451 |
-| SUPPLY_SLOPE | 0.143%/V | 0.151%/V | 0.159%/V |
-| I_OFF, at the corner's temperature | 0.34 nA | 0.37 nA | 0.42 nA |
-| T_SUPPLY, at the corner's temperature | 10.7 us | 9.8 us | 8.5 us |
-| T_ENABLE, at the corner's temperature | 11.8 us | 10.9 us | 9.8 us |
+| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.98323 uA | 0.99677 uA | 1.0102 uA |
+| TEMP_EXPONENT | 0.0249 | 0.0217 | 0.0185 |
+| TEMP_CURVATURE | 0.458 | 0.458 | 0.458 |
+| SUPPLY_SLOPE | 0.145%/V | 0.152%/V | 0.160%/V |
+| I_OFF, at the corner's temperature | 0.33 nA | 0.36 nA | 0.42 nA |
+| T_SUPPLY, at the corner's temperature | 15.6 us | 14.3 us | 12.8 us |
+| T_ENABLE, at the corner's temperature | 16.3 us | 15.1 us | 13.7 us |
 | production code | 17 | 16 | 16 |
-| model against transistors, 10 C to 80 C | 0.101% | 0.102% | 0.103% |
+| model against transistors, 10 C to 80 C | 0.100% | 0.101% | 0.102% |
 
 The model's defaults are the tt column. `tests/model.test` runs the
 self-checking testbench `model/dentil_tb.sv` in Icarus: EN low, every code
@@ -144,7 +160,7 @@ OpenROAD flow.
 | VDD | supply | 1.62 V to 1.98 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | CMOS level | high runs the reference, low powers it down with every sink off |
-| TRIM0..TRIM4 | input | CMOS level | trim code, TRIM4 is the MSB, code 16 is the untrimmed setting |
+| TRIM0..TRIM4 | input | CMOS level | trim code, TRIM4 is the MSB, code 16 is the untrimmed setting; may change while the IP runs |
 | SINK0..SINK7 | output | 0.4 V to 1.5 V | 1.00 uA current sinks, one for each column |
 
 The subcircuit is `dentil` in `ip/dentil.spice`. The nominal sink current is
@@ -164,6 +180,24 @@ settled current (the `start_overshoot` row). With EN low the start-up holds VGP
 and VCP at VDD and GMI, VGN and VCN at VSS, every sink carries under 1 nA, and
 raising EN starts the core as a supply ramp does.
 
+## Trim changes and row changes
+
+Every trim unit always carries its current. A unit whose bit is clear sends it
+into VSS through a second switch, so its mirror and cascode never leave
+saturation, and two cross-coupled NOR gates for each bit make the new path
+before they break the old one. The drivers are current-starved, so the master
+current moves over about 1 us, because a fast move of VGN shows at every SINK
+pin. A code may therefore change while the IP runs (the `trim_step` rows).
+
+At a row change of the sensor every column steps at once. VCN carries 18 pF of
+MOS capacitance and 2 uA of diode current. Each sink's gate is fed from VGN
+through its own long nfet, so that a sink whose column is pulled out of
+compliance takes its gate charge through that filter and not from the other
+sinks, and VGN keeps one 11 pF capacitor (the `column_step` rows). The filters'
+gate line VRG is VDD through a long pfet into a MOS capacitor, so a supply step
+does not reach the sink gates through the filters. A larger capacitor on VGN
+alone would have slowed a code change past 5 us.
+
 ## Layout
 
 `dentil_scm` and `dentil_trim` hold the devices whose matching sets the current,
@@ -173,13 +207,19 @@ committed.
 
 In `dentil_scm` the 27 units of W 8 L 3 (M3, M4, the SBS pair and its
 cascodes) fill three rows in common centroid about one centre, with the two SBS
-devices mirrored across both axes, M1 and M2 form a row of their own, and every
-row ends in dummies. In `dentil_trim` the 59 PMOS unit copies form one row
-mirrored about bit 0 at its centre, so that the units of every bit, the 24
-always-on units and the four cascode-bias copies all have their centroid there.
-The five master cells sit in a row with a dummy at each end. `dentil_scm` has a
-substrate ring with a tap strip between its rows, `dentil_trim` has n-well tap
-strips on VDD above and below its unit row and substrate taps on VSS, and every
+devices mirrored across both axes. M1 and M2 are two W 4.3 L 20 units each,
+cross-coupled in a row above and a row below that array, so that every matched
+set has its centroid at the same point. Every row of one unit size carries the
+same metal-2 tracks, VSS, XMI and XWI join buses on both sides of every row, and
+every row ends in dummies. In `dentil_trim` the 71 PMOS unit copies fill two
+rows of 39 columns, the lower row the upper one turned by 180 degrees about the
+centre, with the switch drivers between them. The units of each bit are grouped
+about the centre, so that every bit, the 24 always-on units and the 16 VCN
+copies have their centroid there (bit 0, a single unit, sits in the centre
+column 44.6 um from it). The five master cells sit centred below, with a dummy
+at each end, and VGN is taken at their gates. The VDD pin is at the centre and
+the VSS pin at the middle of its rail, and the rails are strapped at both ends.
+Both cells have a substrate ring on VSS and taps within every row, and every
 port is labelled on metal in the top cell.
 
 ![dentil_scm](doc/dentil_scm.png)
@@ -215,11 +255,13 @@ make layout-png  # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout 
 make plots       # the datasheet's plots in doc/, from bench runs at the three corners
 ```
 
-`.ci/run` installs the Debian packages it uses and then runs `make test`, which
-took 6 min 38 s on eight cores in a clean clone, and 28 min 47 s when the same
-clean clone was held to two cores (`taskset -c 0,1 bash .ci/run`). All three
-configurations ended `SIGNOFF PASS` in both runs. `make test` prints `signoff/pending`, the list of what is
-not built or not met yet, which is now empty.
+`.ci/run` installs the Debian packages it uses, runs `make` as a new user
+would, and then `make test`. On a clean clone of commit 4bb7867 with an empty
+HOME it took 10 min 38 s on eight cores, and all three configurations ended
+`SIGNOFF PASS`. The two-core time (28 min 47 s, `taskset -c 0,1 bash .ci/run`)
+was measured on the design before the trim and gate-line repair and was not
+repeated. `make test` prints `signoff/pending`, the list of what is not built
+or not met yet, which is now empty.
 
 ## Files
 
@@ -227,7 +269,7 @@ not built or not met yet, which is now empty.
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
 | `layout/` | Magic Tcl scripts of the drawn cells `dentil_scm` and `dentil_trim` |
-| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`) and the model's sweep in Icarus |
+| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
 | `model/` | the real-number model, its trim gains and their generator, and its testbench |
 | `signoff/` | the locked limits, the configurations of the IP and of each drawn cell, the pending list, and under `crossings/` the runs outside CI |
