@@ -240,7 +240,8 @@ away. The ``trim_step`` bench runs at 5 ns steps, which read 0.959 (tt).
 Dump switch narrowed to cancel its offset
 -----------------------------------------
 A unit's cascode drain sits 7.2 mV to 8.0 mV lower into the dump than into VGN
-(``trim_step`` at the three corners), because the dump switch has 1 V across it
+(``trim_step`` on the schematic at the three corners, before that figure left
+the deck), because the dump switch has 1 V across it
 against 0.35 V. A dump switch of W 3.2 brought this to 3.2 mV at tt but lowered
 the undershoot to 0.941, because the two switches no longer share a unit's
 current equally while both conduct. Both switches stay W 4 L 0.4.
