@@ -6,8 +6,9 @@ column-parallel CMOS image sensor on SKY130. It delivers eight equal current
 sinks, one for each column's source-follower load, from a self-biased core whose
 current is set by the mobility and the thermal voltage rather than by a resistor
 or a threshold voltage. A 5-bit code, chosen once per die by the production
-tester, trims the sinks to 1.00 uA. All devices are nfet_01v8 or pfet_01v8, and
-the IP contains no resistor or capacitor of the PDK.
+tester, trims the sinks to 1.00 uA. All devices are nfet_01v8 or pfet_01v8. The
+IP contains no resistor and none of the PDK's capacitor devices, and its
+capacitors are MOS capacitors of nfet_01v8.
 
 Features
 --------
@@ -15,13 +16,18 @@ Features
 - Eight LV cascode NMOS sinks of 1.00 uA after trim, 0.4 V to 1.5 V compliance.
 - Camacho-Galeano self-biased core from two self-cascode MOSFETs (SCMs), sized
   with the ACM equations.
-- 5-bit trim from 0.60 to 1.375 of the untrimmed current in steps of 0.025.
+- 5-bit trim from 0.60 to 1.375 of the untrimmed current in steps of 0.025. The
+  code can be changed while the IP runs, and the sinks then move to the new
+  current over about 1 us and settle within 5 us.
+- Gate lines held against a row change of the sensor by a filter at each sink
+  gate and MOS capacitors on VGN and VCN.
 - Self-switching start-up with an enable pin, and power-down with every sink
   under 1 nA.
 - Supply 1.62 V to 1.98 V, temperature 0 C to 85 C.
-- 19.6 uA total supply current with the eight sinks at tt, 1.8 V, 27 C (see
-  Electrical characteristics).
-- No clock, register or logic of its own. EN and the trim bits are static pins.
+- 23.3 uA total supply current with the eight sinks at tt, 1.8 V, 27 C, of which
+  15.3 uA is the IP's own (see Electrical characteristics).
+- No clock or register of its own. EN and the trim bits are CMOS levels from the
+  sensor's registers.
 
 Block diagram
 -------------
@@ -32,11 +38,13 @@ Block diagram
           │                          │                              │
    ┌──────┴─────────────┐ VGP, VCP ┌─┴──────────────────┐ VGN, VCN ┌┴──────────────────┐
    │ core               ├───┬─────▶│ trim               ├───┬─────▶│ bank              ├──▶ SINK0..SINK7
-   │ LV cascode PMOS    │   │      │ 59 switched PMOS   │   │      │ 8 x LV cascode    │    to the columns
-   │ mirror, SCM pair,  │   │      │ unit copies, NMOS  │   │      │ NMOS sink         │
-   │ SBS pair           │   │      │ master of 5 cells  │   │      └───────────────────┘
-   └──────┬─────────────┘   │      └─────────▲──────────┘   │
-          │ GMI             │                │              │
+   │ LV cascode PMOS    │   │      │ 71 PMOS unit       │   │      │ 8 x LV cascode    │    to the columns
+   │ mirror, SCM pair,  │   │      │ copies steered to  │   │      │ NMOS sink, a gate │
+   │ SBS pair           │   │      │ VGN or VSS, slew-  │   │      │ filter for each,  │
+   └──────┬─────────────┘   │      │ limited drivers,   │   │      │ VGN and VCN       │
+          │ GMI             │      │ NMOS master of 5   │   │      │ capacitors        │
+          │                 │      │ cells, VCN diodes  │   │      └───────────────────┘
+          │                 │      └─────────▲──────────┘   │
    ┌──────┴─────────────┐   │           TRIM0..TRIM4        │
    │ start-up           ├───┘ injection on VGP, VCP         │
    │ pull-up, sense,    ├───────────────────────────────────┘
@@ -49,17 +57,20 @@ Core
 ~~~~
 
 The core (``dentil_core``) is the SCM pair of ``dentil_scm`` under the PMOS
-mirror of ``dentil_mirror``. The moderate-inversion SCM (M1 over M2, W 4.3
-L 10 each) runs near an inversion level of 8, and the weak-inversion SCM (M3 of
-13 units over M4 of 2 units, unit W 8 L 3) near 0.1. The two middle nodes (XMI
-and XWI) follow different laws of the current, and the aspect ratio S3/S4 of
-6.5 is solved from the ACM equations so that the two curves cross at I_C = 1.0 uA. An
-SBS pair of 4 units each, in weak inversion, compares the two middle nodes. Its
-diode side (MSA, on XWI) sets GSB, and its other side (MSB, on XMI) drives the
-PMOS reference node VGP, which closes the loop. I_C then follows the specific
-current of the SCM devices, set by mobility and the square of the thermal
-voltage. Matched NMOS cascodes (gate VCS, from a W 1.5 L 15 diode) hold both SBS
-drains near 0.21 V, so that VGP does not carry the supply into the drain of MSB.
+mirror of ``dentil_mirror``. The moderate-inversion SCM (M1 over M2) runs near
+an inversion level of 8. M1 and M2 are each two parallel units of W 4.3 L 20,
+an aspect ratio of 0.43 in the model bin of W 3 to 5 and L over 8, drawn so
+that the two units of each device sit cross-coupled about the array's centre.
+The weak-inversion SCM (M3 of 13 units over M4 of 2 units, unit W 8 L 3) runs
+near 0.1. The two middle nodes (XMI and XWI) follow different laws of the
+current, and the aspect ratio S3/S4 of 6.5 is solved from the ACM equations so
+that the two curves cross at I_C = 1.0 uA. An SBS pair of 4 units each, in weak
+inversion, compares the two middle nodes. Its diode side (MSA, on XWI) sets GSB,
+and its other side (MSB, on XMI) drives the PMOS reference node VGP, which
+closes the loop. I_C then follows the specific current of the SCM devices, set
+by mobility and the square of the thermal voltage. Matched NMOS cascodes (gate
+VCS, from a W 1.5 L 15 diode) hold both SBS drains near 0.21 V, so that VGP does
+not carry the supply into the drain of MSB.
 
 The PMOS mirror is a wide-swing LV cascode of units W 4 L 5, eight units a
 branch, which feeds both SCM tops, the SBS diode and the cascode bias diode with
@@ -82,21 +93,45 @@ the hold node are held at VDD, and STU, GMI, VGN and VCN at VSS.
 Trim
 ~~~~
 
-``dentil_trim`` copies I_C onto the bank's gate line. Each of its 59 PMOS unit
-copies is the core's mirror and cascode unit (I_C / 8) under a W 4 L 0.4 series
-switch. 24 copies are always on, the five trim bits switch 1, 2, 4, 8 and 16
-copies, and 4 copies feed the VCN diode (W 0.9 L 20). The copies into VGN drive a
-master of five bank sink cells in parallel, so each sink, a copy of one cell,
-carries (24 + code) / 40 of I_C. A high TRIMn switches its copies on. Each bit has
-an inverter driver of L 0.6.
+``dentil_trim`` copies I_C onto the bank's gate line. Each of its 71 PMOS unit
+copies is the core's mirror and cascode unit (I_C / 8) above two W 4 L 0.4
+switches, a feed switch into VGN (or VCN) and a dump switch into VSS. 24 copies
+always feed VGN, the five trim bits steer 1, 2, 4, 8 and 16 copies (31 in all),
+and 16 copies (2 uA) feed four VCN diodes of W 0.9 L 20. A copy whose bit is
+clear sends its current into VSS, so every copy carries its current at every
+code and its mirror and cascode never leave saturation. The copies into VGN
+drive a master of five bank sink cells in parallel, so each sink, a copy of one
+cell, carries (24 + code) / 40 of I_C. A high TRIMn steers its copies into VGN.
+
+Each bit has an inverter of L 0.6 and two cross-coupled NOR gates, one driving
+the feed switches of its copies and one the dump switches. The NOR gates never
+turn both switches of a copy off, so a code change makes the new path before it
+breaks the old one. Their outputs are current-starved from a slew bias of one
+unit copy (the ``xbias`` devices). A switch is turned on with I_C / 8 and turned
+off with I_C / 64 for each of its copies, with the starving devices scaled to
+the bit. Every bit then moves its copies in step, and the master current
+changes over about 1 us. A faster move of VGN would dip every sink at its pin
+through the charge of its gate. The pull-down that holds a conducting switch
+gate at VSS is not starved.
 
 Bank
 ~~~~
 
 ``dentil_bank`` holds eight sinks, each a W 9 L 18 NMOS at an inversion level
-near 7 under a W 9 L 5 cascode, with the gates on VGN and VCN. The sink size
+near 7 under a W 9 L 5 cascode, with the cascode gates on VCN. The sink size
 gives 162 um2 of gate for matching, and the cascode keeps the sink current flat
 over the column level.
+
+Each sink gate is fed from VGN through a filter of its own, an nfet of W 0.42
+L 12 of 0.21 Mohm (ff) to 0.66 Mohm (ss) with its gate on the line VRG. A column
+pulled below its compliance takes its sink out of saturation, and that sink's
+gate then draws charge. The filter lets that charge reach VGN only over about a
+microsecond, where the master absorbs it, and keeps it off the other sinks. VRG
+is taken from VDD through a long pfet (W 0.55 L 20) into 1.7 pF, so that a step
+of the supply does not reach the sink gates through the filters' gate
+capacitance. The bank therefore takes VDD as well as VSS. An 11 pF capacitor
+(nfet W 80 L 20) sits on VGN, and 18 pF (eight nfet W 15 L 20) on VCN, which
+holds the charge that the cascodes return to VCN as their columns rise again.
 
 Ports
 -----
@@ -109,6 +144,8 @@ It instantiates ``dentil_core`` (``ip/dentil_core.spice``) and the leaves
 ``dentil_startup``, ``dentil_trim`` and ``dentil_bank``, and ``dentil_core``
 instantiates ``dentil_scm`` and ``dentil_mirror``. Each leaf is in a file of its
 own name in ``ip/``, and a deck includes all seven files, as the benches do.
+The bank's port order is ``dentil_bank VDD VSS VGN VCN SINK0 .. SINK7``, with
+VDD for its filter gate line.
 
 .. list-table::
    :header-rows: 1
@@ -132,16 +169,17 @@ own name in ``ip/``, and a deck includes all seven files, as the benches do.
      - high runs the reference, low powers it down with every sink off
    * - TRIM0..TRIM4
      - input
-     - VSS or VDD, static
+     - VSS or VDD
      - trim code, TRIM4 is the MSB, a high bit adds its copies, code 16 is the
-       untrimmed setting
+       untrimmed setting, and the code may change while the IP runs
    * - SINK0..SINK7
      - output
      - 0.4 V to 1.5 V
      - 1.00 uA current sinks into VSS, one for each column
 
 The internal lines VGP, VCP, GMI, VGN, VCN and STU keep their names in the
-netlist for probing (``v(xdut.vgn)`` for an instance ``xdut``).
+netlist for probing (``v(xdut.vgn)`` for an instance ``xdut``). The filter gate
+line is ``v(xdut.xbank.vrg)``.
 
 Operating conditions
 --------------------
@@ -181,10 +219,11 @@ Operating conditions
      - V
      - the IP's VDD
 
-EN and the trim bits are static CMOS levels from the sensor's registers. In
-the benches they are driven by ``sky130_fd_sc_hd__inv_1`` of the PDK, on the
-IP's supply, and the trim code is held constant through each run. All benches
-ramp VDD from 0 V in 10 us, and no other ramp is part of a recorded run.
+EN and the trim bits are CMOS levels from the sensor's registers. In the
+benches they are driven by ``sky130_fd_sc_hd__inv_1`` of the PDK, on the IP's
+supply. The trim code is held constant through each run except in the
+``trim_step`` bench, which changes it while the IP runs (see Integration). All
+benches start with a ramp of VDD from 0 V in 10 us.
 
 Electrical characteristics
 --------------------------
@@ -200,7 +239,7 @@ The figures in the tables below name the run that made them, by key:
      - Netlist
    * - CI
      - ``signoff run signoff/dentil.toml``, run by ``.ci/run`` (``make test``)
-       in a clean clone
+       in a clean clone of commit 4bb7867
      - extracted core: ``dentil_scm`` and ``dentil_trim`` from their Magic
        extraction (capacitance only), the mirror, start-up and bank as
        schematic with junction areas and estimated wire loads
@@ -211,11 +250,13 @@ The figures in the tables below name the run that made them, by key:
      - ``signoff run signoff/dentil_trim.toml``, in the same CI run
      - ``dentil_trim`` extracted, the other leaves schematic
    * - SCH
-     - ``signoff run --only spec`` on a copy of ``signoff/dentil.toml`` without
-       its two ``layout`` keys
+     - ``signoff run --only spec -j 4`` on a copy of ``signoff/dentil.toml``
+       without its two ``layout`` keys, same commit
      - schematic
    * - XNG
-     - ``signoff run signoff/crossings/crossings.toml`` (``make crossings``)
+     - ``signoff run signoff/crossings/crossings.toml`` (``make crossings``),
+       on the design before the gate filters and the steered trim array, not
+       repeated since
      - schematic
 
 The corners are tt 1.8 V 27 C (``tt_1v80_27C``), ss 1.62 V 0 C
@@ -243,54 +284,54 @@ row is marked so.
      - Source, run
    * - Trimmed sink current
      - 1.8 V, 27 C, code from the trim procedure, each of the eight sinks
-     - 0.9947
-     - 0.9948
-     - 1.0090
+     - 0.9967
+     - 0.9968
+     - 1.0103
      - uA
      -
      - all three
      - extracted core, CI
    * - Trimmed current error, worst sink from 1.00 uA
      - as above
-     - 0.52
-     - 0.53
-     - 0.90
+     - 0.33
+     - 0.33
+     - 1.03
      - %
      - 4
      - all three
      - extracted core, CI
    * - Trimmed current error, 20 mismatch samples a corner
      - as above, each sample trimmed from its own code-16 measurement
-     - 0.44
-     - 1.70
-     - 2.56
+     - 0.37
+     - 1.77
+     - 2.30
      - %
      - 4 each (project)
      - all three
      - extracted core, CI
    * - Untrimmed sink current
      - code 16, 1.8 V, 27 C, mean of eight sinks
-     - 0.9807
-     - 0.9948
-     - 1.0089
+     - 0.9832
+     - 0.9968
+     - 1.0102
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Untrimmed current, sigma of 20 mismatch samples
      - as above
-     - 0.0220
-     - 0.0224
-     - 0.0227
+     - 0.0233
+     - 0.0237
+     - 0.0240
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Sink current at code 16, mean of eight sinks
      - the corner's supply and temperature
-     - 0.9819
-     - 0.9948
-     - 1.0270
+     - 0.9846
+     - 0.9968
+     - 1.0283
      - uA
      - printed
      - all three
@@ -298,7 +339,7 @@ row is marked so.
    * - Sink error at code 16, worst sink from 1.00 uA
      - 1.8 V, 27 C
      -
-     - 0.53
+     - 0.33
      -
      - %
      - 5
@@ -306,7 +347,7 @@ row is marked so.
      - extracted core, CI
    * - Drift, trimmed, peak to peak over 0 C to 85 C, of the 27 C value
      - 1.8 V, nine temperatures, worst sink
-     - 1.82
+     - 1.81
      - 1.88
      - 1.95
      - %
@@ -315,9 +356,9 @@ row is marked so.
      - extracted core, CI
    * - Line, current change from 1.62 V to 1.98 V, of the 1.8 V value
      - code 16, worst sink
-     - 0.125
-     - 0.137
-     - 0.143
+     - 0.138
+     - 0.150
+     - 0.157
      - %
      - 2
      - all three
@@ -343,7 +384,7 @@ row is marked so.
    * - Sink-to-sink mismatch, sigma of SINK0 against SINK1
      - code 16, 50 mismatch samples, untrimmed
      -
-     - 0.47
+     - 0.54
      -
      - %
      - 1.5 (stretch 0.7)
@@ -351,72 +392,122 @@ row is marked so.
      - extracted core, CI
    * - Start-up, settling within 2% after a 10 us supply ramp
      - 1.62 V, from the start of the ramp, worst of ramp and two EN restarts
-     - 20.2
-     - 22.6
-     - 24.7
+     - 25.5
+     - 28.7
+     - 31.7
      - us
      - 50
      - all three
      - extracted core, CI
    * - Start-up, 20 mismatch samples
      - as above
-     - 22.7
+     - 29.5
      -
-     - 26.3
+     - 34.0
      - us
      - 50 each (project)
      - ss
      - extracted core, CI
    * - Start overshoot, peak sink current over its settled value
      - 1.62 V and 1.98 V, ramp, EN restart and 2 us EN-low pulse
-     - 1.052
-     - 1.084 (1.62 V), 1.088 (1.98 V)
-     - 1.107
+     - 1.0008
+     - 1.0015 (1.62 V), 1.0020 (1.98 V)
+     - 1.0024
      -
      - 1.2 (project)
      - all three
      - extracted core, CI
+   * - Trim change while running, peak sink current over the higher settled
+       value
+     - the corner's supply and temperature, codes 15, 16, 15, 16, 24, 0, 31
+       and 0 every 10 us, each sink at its pin
+     - 1.0004
+     - 1.0128
+     - 1.0270
+     -
+     - 1.1 (project)
+     - all three
+     - extracted core, CI
+   * - Trim change while running, lowest sink current over the lower settled
+       value
+     - as above
+     - 0.9531
+     - 0.9644
+     - 0.9866
+     -
+     - 0.9 or more (project)
+     - all three
+     - extracted core, CI
+   * - Trim change while running, settling of every sink within 1% of its new
+       value
+     - as above
+     - 3.30
+     - 3.34
+     - 4.20
+     - us
+     - 5 (project)
+     - all three
+     - extracted core, CI
+   * - Row change, largest excursion of SINK0 from its settled current
+     - columns 1 to 7 step from 1.5 V to 0.9 V in 10 ns and back, SINK0 at its
+       pin
+     - 1.75
+     - 2.25
+     - 2.73
+     - %
+     - 5 (project)
+     - all three
+     - extracted core, CI
+   * - Row change, settling of SINK0 within 1% after each step
+     - as above
+     - 0.035
+     - 0.038
+     - 0.044
+     - us
+     - 0.5 (project)
+     - all three
+     - extracted core, CI
    * - Supply current with the eight sinks
      - code 16, the corner's supply and temperature
-     - 19.3
-     - 19.6
-     - 20.3
+     - 22.9
+     - 23.3
+     - 24.1
      - uA
      - 32 (at tt)
      - all three, judged at tt
      - extracted core, CI
    * - Supply current of the IP alone, VDD pin
      - as above
-     - 11.5
-     - 11.7
-     - 12.1
+     - 15.0
+     - 15.3
+     - 15.9
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Sink current with EN low, largest sink
      - 1.62 V
-     - 0.217
-     - 0.236
-     - 0.273
+     - 0.212
+     - 0.233
+     - 0.272
      - nA
      - 1 (project)
      - all three
      - extracted core, CI
    * - Supply current with EN low
      - 1.62 V
-     - 0.326
-     - 0.334
-     - 0.619
+     - 0.711
+     - 0.739
+     - 1.198
      - nA
      - 100 (project)
      - all three
      - extracted core, CI
    * - Core current I_C
      - code 16, the corner's supply and temperature, from a supply ramp
-     - 0.9819
-     - 0.9948
-     - 1.0268
+     - 0.9847
+     - 0.9967
+     - 1.0282
      - uA
      - printed
      - all three
@@ -425,16 +516,16 @@ row is marked so.
      - Tian probe at VGP, operating point from a transient start
      - 0.473
      - 0.493
-     - 0.505
+     - 0.506
      -
      - 0.9
      - all three
      - extracted core, CI
    * - Model against transistors, trimmed sink current
      - 1.8 V, 10 C to 80 C, the code of the trim procedure, worst sink
+     - 0.100
      - 0.101
      - 0.102
-     - 0.103
      - %
      - 2
      - all three
@@ -446,7 +537,8 @@ current at code 16 and the current of the IP alone are printed by the same
 ``function`` bench and gate nothing. The drift runs at 0, 10, 20, 27, 40, 50,
 60, 70 and 85 C, with the code that the trim procedure returns at 27 C. The line
 bench ramps the supply from 1.62 V to 1.98 V over 500 us at each corner's
-process and temperature.
+process and temperature. The code changes and the row change are described
+under Integration.
 
 .. figure:: plot_temperature.png
 
@@ -485,7 +577,8 @@ Procedure
    its unit, for instance ``0.9873 uA``.
 3. Run ``tclsh trim/trim.tcl FILE``. It prints the code and exits 0, or prints a
    message naming the file on standard error and exits 1.
-4. Write the code into the sensor's trim register.
+4. Write the code into the sensor's trim register. The IP may keep running
+   while the code is written (see Integration).
 
 The mean of the eight sinks is used, so the mismatch of one sink does not move
 every column.
@@ -545,21 +638,21 @@ the simulated sinks, at 1.8 V and 27 C at each process corner (extracted core).
      - Code
      - Worst trimmed sink from 1.00 uA
    * - tt
-     - 0.994826 uA
+     - 0.996766 uA
      - 16
-     - 0.53%
+     - 0.33%
    * - ss
-     - 0.980661 uA
+     - 0.983228 uA
      - 17
-     - 0.52%
+     - 0.79%
    * - ff
-     - 1.008876 uA
+     - 1.010170 uA
      - 16
-     - 0.90%
+     - 1.03%
 
 Over the 20 mismatch samples at each of the three process corners the measured
-current lay between 0.942 uA and 1.047 uA, the codes returned were 14 to 18,
-and the worst trimmed sink was 0.44% to 2.56% from 1.00 uA.
+current lay between 0.949 uA and 1.059 uA, the codes returned were 14 to 18,
+and the worst trimmed sink was 0.37% to 2.30% from 1.00 uA.
 
 .. figure:: plot_trim.png
 
@@ -574,16 +667,18 @@ Start-up and enable
 With EN high the IP starts from its supply ramp. Raising EN on a good supply
 starts it the same way. The sinks settle within 2% of their final current
 without exceeding 1.2 times it, and no inrush reaches the columns, because VGN
-is held at VSS until the bank's cascode line is up. While the supply ramps
-through about 0.5 V to 1.3 V, before the start-up's devices turn on, each sink
-carries about 0.14 uA for about 5 us (``make plots``, all three corners), well
-below its settled current.
+is held at VSS until the bank's cascode line is up. VCN must first charge its
+18 pF, which its 2 uA of unit copies do in about 5 us, and VGN then charges its
+own 11 pF and the sink gates through their filters. The start is slowest at
+ss, 1.62 V, 0 C (31.7 us). While the supply ramps through about 0.5 V to 1.3 V,
+before the start-up's devices turn on, each sink carries about 0.14 uA for about
+5 us (``make plots``, all three corners), well below its settled current.
 
 Pulling EN low turns every sink off (under 1 nA) and the IP's supply current
-drops below 1 nA. The columns are then no longer biased. A column line is held
+drops below 1.5 nA. The columns are then no longer biased. A column line is held
 only by its load and drifts up toward the level that the load sets, which the
-benches do not record. Raising EN again restarts the reference in 12.4 us to
-17.0 us at 1.62 V, and the sinks return to the same currents as after the ramp
+benches do not record. Raising EN again restarts the reference in 17.4 us to
+23.2 us at 1.62 V, and the sinks return to the same currents as after the ramp
 (the project row ``startup_final`` prints 0% at all three corners). With EN low,
 GWI, GSB and VCS inside ``dentil_scm`` are left floating. The ``startup`` bench
 therefore includes a 2 us EN-low pulse, which restarts from whatever level they
@@ -607,87 +702,87 @@ the enable buffer's edge current.
      - Unit
    * - Settling within 2% after the supply ramp
      - 1.62 V
-     - 24.7
-     - 22.6
-     - 20.2
+     - 31.7
+     - 28.7
+     - 25.5
      - us
    * -
      - 1.98 V
-     - 17.1
-     - 16.6
-     - 15.9
+     - 20.9
+     - 20.3
+     - 19.6
      - us
    * - Settling within 2% after EN rises
      - 1.62 V
-     - 17.0
-     - 15.0
-     - 12.4
+     - 23.2
+     - 20.4
+     - 17.4
      - us
    * -
      - 1.98 V
-     - 9.3
-     - 8.9
-     - 8.1
+     - 12.7
+     - 12.2
+     - 11.5
      - us
    * - Settling within 2% after a 2 us EN-low pulse
      - 1.62 V
-     - 16.7
-     - 14.6
-     - 12.2
+     - 23.0
+     - 20.2
+     - 17.3
      - us
    * -
      - 1.98 V
-     - 9.1
-     - 8.6
-     - 7.9
+     - 12.7
+     - 12.1
+     - 11.4
      - us
    * - Peak sink current over settled, worst of the three starts
      - 1.62 V
-     - 1.102
-     - 1.084
-     - 1.052
+     - 1.0008
+     - 1.0015
+     - 1.0021
      -
    * -
      - 1.98 V
-     - 1.107
-     - 1.088
-     - 1.059
+     - 1.0016
+     - 1.0020
+     - 1.0024
      -
    * - Peak supply current of the IP during the starts
      - 1.62 V
-     - 11.5
-     - 11.6
-     - 12.0
+     - 15.1
+     - 15.2
+     - 15.7
      - uA
    * -
      - 1.98 V
-     - 16.2
-     - 16.1
-     - 16.3
+     - 24.1
+     - 24.4
+     - 24.8
      - uA
    * - Largest sink current, EN low
      - 1.62 V
-     - 0.217
-     - 0.236
-     - 0.273
+     - 0.212
+     - 0.233
+     - 0.272
      - nA
    * -
      - 1.98 V
-     - 0.219
-     - 0.237
-     - 0.274
+     - 0.215
+     - 0.234
+     - 0.273
      - nA
    * - Supply current of the IP, EN low
      - 1.62 V
-     - 0.326
-     - 0.334
-     - 0.619
+     - 0.711
+     - 0.739
+     - 1.198
      - nA
    * -
      - 1.98 V
-     - 0.409
-     - 0.414
-     - 0.702
+     - 0.928
+     - 0.948
+     - 1.407
      - nA
 
 The specification's start-up row is the 1.62 V figure. The 1.98 V figures are
@@ -796,46 +891,48 @@ signoff/dentil.toml``, row ``model_agreement``, at 1.8 V).
      - tt, 27 C
      - ff, 85 C
    * - I_UNTRIMMED (uA)
-     - 0.98066
-     - 0.99483
-     - 1.0089
+     - 0.98323
+     - 0.99677
+     - 1.0102
    * - TEMP_EXPONENT
-     - 0.0263
-     - 0.0230
-     - 0.0197
+     - 0.0249
+     - 0.0217
+     - 0.0185
    * - TEMP_CURVATURE
-     - 0.451
-     - 0.451
-     - 0.451
+     - 0.458
+     - 0.458
+     - 0.458
    * - SUPPLY_SLOPE (%/V)
-     - 0.143
-     - 0.151
-     - 0.159
+     - 0.145
+     - 0.152
+     - 0.160
    * - I_OFF (nA)
-     - 0.34
-     - 0.37
+     - 0.33
+     - 0.36
      - 0.42
    * - T_SUPPLY (us)
-     - 10.7
-     - 9.8
-     - 8.5
+     - 15.6
+     - 14.3
+     - 12.8
    * - T_ENABLE (us)
-     - 11.8
-     - 10.9
-     - 9.8
+     - 16.3
+     - 15.1
+     - 13.7
    * - Code of the trim procedure
      - 17
      - 16
      - 16
    * - Model against transistors, worst sink, 10 C to 80 C (%)
+     - 0.100
      - 0.101
      - 0.102
-     - 0.103
 
 The model's parameter defaults are the tt column. The model follows the
 supply law only inside the operating range, and it carries neither the sinks'
 mismatch nor the small current that the sinks draw while the supply ramps
-through 0.5 V to 1.3 V (about 0.14 uA, see Start-up and enable). The
+through 0.5 V to 1.3 V (about 0.14 uA, see Start-up and enable). A code change
+while running sets the new current at once, without the move of about 1 us and
+the excursions of the transistors (see Integration). The
 self-checking testbench ``model/dentil_tb.sv``, run by ``make test``, checks the
 off current, the gain of every code against the trim table, the temperature and
 supply laws, both delays and their restart, and NaN on an unknown EN or trim
@@ -859,34 +956,75 @@ rules, and match their schematics in LVS. Antenna and density rules are not run.
      - Wiring capacitance
      - Extracted figure, least to greatest over the three corners
    * - ``dentil_scm``
-     - 2601 um2 (61.0 um x 42.6 um)
-     - 268 fF
-     - core current I_C after a 10 us ramp, 0.982 uA (ss) to 1.027 uA (ff),
+     - 5050 um2 (102.2 um x 49.4 um)
+     - 439 fF
+     - core current I_C after a 10 us ramp, 0.985 uA (ss) to 1.028 uA (ff),
        limit 0.97 uA to 1.04 uA (project), run SCM
    * - ``dentil_trim``
-     - 18096 um2 (408.2 um x 44.3 um)
-     - 1973 fF
+     - 37556 um2 (271.6 um x 138.2 um)
+     - 3761 fF
      - sink current at codes 0 and 31 over code 16 against the trim table,
-       0.00005% (tt) to 0.0040% (ff), limit 0.05% (project), run TRM
+       0.0002% (tt) to 0.0041% (ff), limit 0.05% (project), run TRM
 
-Areas and wiring capacitance are from runs SCM and TRM. The extraction is
+Areas and wiring capacitance are from runs SCM and TRM, whose extraction is
+capacitance only. Each cell was also run once from a scratch copy of its
+configuration with ``parasitics = "rc"``, which adds the wire resistance, by
+``signoff run SCRATCH.toml --only spec -j 2``. The results are below, and both
+lie inside their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure, with wire resistance
+     - ss
+     - tt
+     - ff
+   * - ``dentil_scm`` core current I_C
+     - 0.981 uA
+     - 0.994 uA
+     - 1.025 uA
+   * - ``dentil_trim`` gain at codes 0 and 31 against the trim table
+     - 0.0032%
+     - 0.0053%
+     - 0.0098%
+
+The core current with wire resistance is 0.27% to 0.34% below the figure with
 capacitance only.
 
 In ``dentil_scm`` the 27 units of W 8 L 3 (M3, M4, the SBS pair and its
 cascodes) fill three rows in common centroid about one centre, with the two SBS
-devices mirrored across both axes. M1 and M2 form a row of their own, the VCS
-diode another, and each row ends in dummies. A substrate ring on VSS surrounds
-the array, with a tap strip between its rows.
+devices mirrored across both axes. M1 and M2 sit in two rows of their own, one
+above and one below that array, each row holding one unit of M1 and one of M2.
+The lower row is the upper one mirrored, so both devices have their centroid at
+the centre of the array and one unit of either current direction. The VCS diode
+has a row of its own, and every row ends in dummies. Every row of a unit size
+carries the same set of metal 2 tracks over its gates, and a track whose net a
+row does not use is tied to VSS, so every unit of a size sees the same metal.
+VSS, XMI and XWI are joined by metal 1 buses on both sides of every row. A
+substrate ring on VSS surrounds the array, with a tap strip in every gap between
+rows.
 
 .. image:: dentil_scm.png
    :alt: dentil_scm layout
 
-In ``dentil_trim`` the 59 PMOS unit copies form one row with a dummy at each
-end, mirrored about the single bit-0 copy at its centre, so that the copies of
-every bit, the 24 always-on copies and the four cascode-bias copies all have
-their centroid there. The five master cells sit in a row with a dummy at each
-end. N-well tap strips on VDD run above and below the unit row, and substrate
-taps on VSS. The ports of both cells are labelled on metal in the top cell.
+In ``dentil_trim`` the 71 PMOS unit copies and 7 dummies form two rows of 39
+columns, each copy with its mirror, cascode and two switches on one diffusion.
+The lower row is the upper one turned by 180 degrees about the centre of the
+cell, so every set of copies (the 24 always-on copies, each bit from 1 to 4 and
+the 16 copies into VCN) has its centroid there. Bit 0, a single copy, sits in
+the centre column of the upper row, 44.6 um from the centre, with a dummy under
+it. The copies of each bit are grouped about the centre column, so that each
+bit's switch gate lines carry wire in about the proportion of its copies and
+every bit moves in step. The drivers and the slew bias lie in a band between
+the two rows, on a VDD rail at the centre of the cell. The master of five cells
+is centred below the lower row with a dummy at each end, and the four VCN diodes
+sit in two pairs on either side of it. VGN is taken at the master's gates, where
+its line carries no current. The VDD pin is on metal 3 at the centre of the cell
+and the VSS pin at the middle of the VSS rail under the master, and the supply
+rails are strapped at both ends of the cell. Each unit row sits in an n-well
+tapped to VDD at both edges, and a guard ring on VSS surrounds the cell. The
+ports of both cells are labelled on metal in the top cell.
 
 .. image:: dentil_trim.png
    :alt: dentil_trim layout
@@ -911,7 +1049,9 @@ schematics with junction areas and these wire estimates:
      - 8 fF each
      - 80 um of metal 2 or 3 past eight columns at 0.1 fF/um
 
-The area of the undrawn blocks is not estimated here.
+The bank's own capacitors on VGN (11 pF) and VCN (18 pF) are far larger than
+these estimates. The area of the undrawn blocks, which include the bank's MOS
+capacitors, is not estimated here.
 
 Integration
 -----------
@@ -934,53 +1074,156 @@ Each sink holds its current within 0.042% as its node sweeps 0.4 V to 1.5 V
 at ss, 1.62 V, 0 C (run CI), and within 0.044% at tt and 0.049% at ff
 (``signoff sim signoff/dentil.toml compliance --corner CORNER``, extracted
 core, run by ``make plots``). The column's pixel source follower must leave at
-least 0.4 V on the SINK node at the lowest pixel level. Below 0.4 V nothing was
-simulated.
+least 0.4 V on the SINK node at the lowest pixel level. Below 0.4 V the current
+is not specified, and the only simulation there is the row change below.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-The IP draws 11.7 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight sinks
-add 7.96 uA drawn through the columns, 19.6 uA in all (run CI). The IP's
-current rises with the trim code, by one unit copy (I_C / 8) a step. A start
-draws up to 16.3 uA from the IP's VDD pin (1.98 V, run CI), and power-down
-leaves under 1 nA.
+The IP draws 15.3 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight sinks
+add 7.97 uA drawn through the columns, 23.3 uA in all (run CI). Every unit copy
+of the trim cell carries its current at every code, into VGN, VCN or VSS, so the
+IP's own current does not follow the trim code, while the current drawn through
+the columns does. A start draws up to 15.7 uA from the IP's VDD pin at 1.62 V
+and up to 24.8 uA at 1.98 V (run CI), and power-down leaves under 1.5 nA.
 
 Routing
 ~~~~~~~
 
 The SINK pins are high-impedance current outputs. The benches load each with
-2 pF and 5 kohm of column line, and a heavier column was not simulated. VGN and
-VCN run from the trim cell past all eight sinks and were simulated with 8 fF
-each (80 um). They set the current of all columns at once, so they should be
-kept away from column and clock lines, and a bank spread over a wider pitch adds
-capacitance that was not simulated. The benches feed the IP and the columns
-from one supply and one ground, and separate supplies were not simulated.
+2 pF and 5 kohm of column line, and a heavier column was not simulated.
+
+VGN and VCN run from the trim cell past all eight sinks and set the current of
+all columns at once, so they should be kept away from column and clock lines.
+They carry capacitance of their own in the bank, 11 pF on VGN and 18 pF on VCN,
+and each sink gate is fed from VGN through its own filter. The filter's gate
+line VRG carries 1.7 pF and is fed from VDD through a long pfet. The wire of
+VGN and VCN was simulated as 8 fF each (80 um), small beside the bank's
+capacitors, and a bank spread over a wider pitch adds wire that was not
+simulated. Each filter should sit beside its own sink, so that the sink gate
+node between them stays short. The benches feed the IP and the columns from one
+supply and one ground, and separate supplies were not simulated.
 
 Control pins
 ~~~~~~~~~~~~
 
-The IP holds no register, clock or logic of its own. EN and TRIM0..TRIM4 each
-drive the gates of one transistor-level inverter inside the IP and draw no DC
-current. They must be driven to VSS or VDD of the IP by the sensor's registers,
-through the PDK's standard cells as in the benches, and never left floating.
-The trim code is written once after the production trim. A change of code while
-running was not simulated. EN low is the power-down. Each sink then carries
-under 1 nA, the column lines float up toward their loads, and the reference
-restarts in under 17.0 us (1.62 V) after EN rises.
+The IP holds no register or clock of its own. EN drives the gates of one
+inverter inside the IP, and each TRIMn the gates of its bit's inverter and of
+one NOR gate of its driver, so no control pin draws DC current. They must be
+driven to VSS or VDD of the IP by the sensor's registers, through the PDK's
+standard cells as in the benches, and never left floating. The trim code is
+written after the production trim, and may be written again while the IP runs
+(see Code changes while running). EN low is the power-down. Each sink then
+carries under 1 nA, the column lines float up toward their loads, and the
+reference restarts within 23.2 us (1.62 V) after EN rises.
 
 Mismatch
 ~~~~~~~~
 
-The sigma of SINK0 against SINK1 is 0.47% over 50 mismatch samples at tt (run
+The sigma of SINK0 against SINK1 is 0.54% over 50 mismatch samples at tt (run
 CI). Trim moves all eight sinks together, so it leaves this spread between
-columns as it is. The untrimmed current of a die spreads by 0.0224 uA sigma
-(2.2%) over 20 mismatch samples at tt, on top of the process spread of
-0.981 uA to 1.009 uA across the three corners (run CI). The SBS pair is the
-most sensitive point, because 1 mV of its offset moves I_C by about 3%. Three
-sigma of the untrimmed spread exceeds the 4% of the trimmed-current row, so
-each die must be trimmed. After trim the worst sink of each of the 60
-samples lay within 2.56% of 1.00 uA.
+columns as it is. The untrimmed current of a die spreads by 0.0237 uA sigma
+(2.4%) over 20 mismatch samples at tt, on top of the process spread of
+0.983 uA to 1.010 uA across the three corners (run CI). The same samples on the
+schematic spread by 0.0174 uA (1.7%, run SCH, see Verification). The SBS pair
+is the most sensitive point, because 1 mV of its offset moves I_C by about 3%.
+Three sigma of the untrimmed spread exceeds the 4% of the trimmed-current row,
+so each die must be trimmed. After trim the worst sink of each of the 60
+samples lay within 2.30% of 1.00 uA (run CI).
+
+Code changes while running
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim code may be changed while the IP runs. Each bit's driver turns on the
+new path of its copies before it turns off the old one, and moves the switch
+gates at a limited rate, so the master current, and with it every sink, moves
+from the old current to the new one over about 1 us by design. Every sink is
+back within 1% of its new current within 4.2 us. The largest excursions come at
+the carry between codes 15 and 16, where bit 4 moves against bits 0 to 3. There
+a sink overshoots the higher of its two currents by up to 2.7%, or dips below
+the lower one by up to 4.7%, for a few microseconds. All eight sinks move
+together, so a code change should be made outside the sampling of a row.
+
+The ``trim_step`` bench runs at each corner's supply and temperature with the
+column loads of the other benches. After the start it sets codes 15, 16, 15,
+16, 24, 0, 31 and 0, changed at 60 us and then every 10 us, through kit
+inverters whose inputs switch in 5 ns, and senses every sink at its pin. Each
+figure is the worst of the eight sinks over all the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure, run CI
+     - ss, 0 C
+     - tt, 27 C
+     - ff, 85 C
+     - Limit (project)
+   * - Peak sink current over the higher settled value
+     - 1.0004
+     - 1.0128
+     - 1.0270
+     - 1.1
+   * - Lowest sink current over the lower settled value
+     - 0.9866
+     - 0.9644
+     - 0.9531
+     - 0.9 or more
+   * - Settling of every sink within 1% of its new value
+     - 4.20 us
+     - 3.34 us
+     - 3.30 us
+     - 5 us
+
+On the schematic (run SCH) the same changes peak at 1.0001 and dip to 0.991 at
+the least, so most of the excursion comes with the extraction of the drawn trim
+cell.
+
+Row changes
+~~~~~~~~~~~
+
+A row change of the sensor steps many column lines at once. The sinks of the
+columns that do not step hold their current. The ``column_step`` bench, at code
+16 and each corner's supply and temperature, steps the pixel gates of columns 1
+to 7 from 1.5 V to 0.9 V in 10 ns at 70 us and back at 110 us, while column 0
+holds its pixel level of 1.3 V. At 0.9 V the stepping columns fall below the
+0.4 V compliance, so their sinks leave saturation and their gates draw charge
+through their filters. SINK0 is sensed at its pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure, run CI
+     - ss, 0 C
+     - tt, 27 C
+     - ff, 85 C
+     - Limit (project)
+   * - Largest excursion of SINK0 from its settled current
+     - 2.73%
+     - 2.25%
+     - 1.75%
+     - 5%
+   * - SINK0 back within 1% after each step
+     - 0.044 us
+     - 0.038 us
+     - 0.035 us
+     - 0.5 us
+   * - Largest move of VCN
+     - 12.3 mV
+     - 10.0 mV
+     - 8.6 mV
+     -
+   * - Largest move of VGN
+     - 0.76 mV
+     - 0.79 mV
+     - 0.66 mV
+     -
+
+The larger excursion follows the rise of the columns, when the seven cascodes
+return their channel charge to VCN. The fall moves SINK0 by 0.51% to 0.66%. The
+current of the stepping sinks while their columns are below 0.4 V is not
+specified.
 
 Verification
 ------------
@@ -1003,30 +1246,51 @@ moved most between the two are:
      - Schematic, run SCH
      - Extracted core, run CI
      - Corners
-   * - Sink-to-sink mismatch, sigma
-     - 0.45%
-     - 0.47%
-     - tt
-   * - Start-up after a 10 us ramp to 1.62 V
-     - 20.0 us to 24.4 us
-     - 20.2 us to 24.7 us
+   * - Trim change while running, peak over the higher settled value
+     - 1.0001
+     - 1.0004 to 1.027
      - all three
-   * - Start overshoot
-     - 1.067 to 1.133
-     - 1.052 to 1.107
+   * - Trim change while running, dip under the lower settled value
+     - 0.991 to 0.994
+     - 0.953 to 0.987
+     - all three
+   * - Trim change while running, settling within 1%
+     - 2.8 us to 3.7 us
+     - 3.3 us to 4.2 us
+     - all three
+   * - Untrimmed current, sigma of 20 mismatch samples
+     - 0.0171 uA to 0.0176 uA
+     - 0.0233 uA to 0.0240 uA
+     - all three
+   * - Trimmed current error, 20 mismatch samples
+     - 0.39% to 2.10%
+     - 0.37% to 2.30%
+     - all three
+   * - Line, 1.62 V to 1.98 V
+     - 0.128% to 0.147%
+     - 0.138% to 0.157%
+     - all three
+   * - Start-up after a 10 us ramp to 1.62 V
+     - 25.2 us to 31.1 us
+     - 25.5 us to 31.7 us
      - all three
    * - Start-up, 20 mismatch samples
-     - 23.3 us to 25.7 us
-     - 22.7 us to 26.3 us
+     - 28.9 us to 32.9 us
+     - 29.5 us to 34.0 us
      - ss
    * - Supply current with EN low
-     - 0.32 nA to 0.61 nA
-     - 0.33 nA to 0.62 nA
+     - 0.69 nA to 1.35 nA
+     - 0.71 nA to 1.20 nA
      - all three
+   * - Sink-to-sink mismatch, sigma
+     - 0.55%
+     - 0.54%
+     - tt
 
-The schematic figures of the sampled trim rows (trimmed error 0.21% to 2.16%,
-untrimmed sigma 0.0220 uA to 0.0226 uA) come from run SCH at tt and from a
-separate ``signoff run`` of the same rows on the schematic at ss and ff.
+The sampled rows draw their mismatch with the same seeds in both runs, but the
+extracted netlists hold the dummies and another device order, so the draws fall
+on other devices. A sigma from 20 samples is itself uncertain by about 16%. The
+gap between the two untrimmed sigmas was not investigated further.
 
 The project's rows on the inside of the core all pass in run CI:
 
@@ -1039,7 +1303,7 @@ The project's rows on the inside of the core all pass in run CI:
      - Limit
      - Corners
    * - SCM middle-node difference, change over 1.62 V to 1.98 V
-     - 0.0179 mV to 0.0186 mV
+     - 0.0186 mV to 0.0195 mV
      - 0.3 mV
      - all three
    * - SBS cascode drain-source voltage
@@ -1062,14 +1326,21 @@ The project's rows on the inside of the core all pass in run CI:
 The crossings of process, supply and temperature outside the three corners
 (ff 1.62 V 85 C, ss 1.98 V 0 C, sf, fs and tt at 1.62 V 0 C and at 1.98 V 85 C)
 run the ``function``, ``startup`` and ``compliance`` benches on the schematic
-(run XNG), outside CI, and are recorded in the Crossings document. All rows met
-its limit there. The slowest start was 27.0 us (sf 1.62 V 0 C), the highest
-overshoot 1.153 (fs 1.62 V 0 C), the lowest SBS cascode voltage 266 mV (sf
-1.62 V 0 C) and the largest compliance change 0.050% (sf 1.62 V 0 C). The
+(run XNG), outside CI, and are recorded in the Crossings document. Run XNG was
+made on the design before the gate filters, the capacitors on VGN and VCN and
+the steered trim array, and was not repeated for the present design. Its
+figures belong to that earlier design and are kept here only as its record. All
+rows met their limits there. The slowest start was 27.0 us (sf 1.62 V 0 C), the
+highest overshoot 1.153 (fs 1.62 V 0 C), the lowest SBS cascode voltage 266 mV
+(sf 1.62 V 0 C) and the largest compliance change 0.050% (sf 1.62 V 0 C). The
 untrimmed sink error at code 16, printed there because the specification holds
-it at tt only, reached 2.65% at ff 1.62 V 85 C.
+it at tt only, reached 2.65% at ff 1.62 V 85 C. The present design starts more
+slowly than that one (31.7 us at ss 1.62 V 0 C in run CI), so the crossings'
+start-up figures do not bound it.
 
 Mismatch is sampled only where a row asks for it: 50 samples at tt for the sink
-pair, 20 at each corner for the trim, and 20 at ss for the start-up. Noise,
-the supply rejection at frequency and the response of the sinks to a column
-step were not simulated. The control pins' input capacitance was not measured.
+pair, 20 at each corner for the trim, and 20 at ss for the start-up. The
+response of the sinks to a row change and to a trim change while running is
+simulated at the three corners (see Integration). Noise and the supply
+rejection at frequency were not simulated. The control pins' input capacitance
+was not measured.
