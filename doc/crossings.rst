@@ -68,20 +68,22 @@ case here.
 Configuration
 -------------
 
-``signoff/crossings/crossings.toml`` runs the ``function``, ``startup`` and
-``compliance`` benches at the eight corners. A configuration cannot include the
+``signoff/crossings/crossings.toml`` runs the ``function``, ``startup``,
+``compliance``, ``trim_step`` and ``column_step`` benches at the eight corners. A configuration cannot include the
 locked limits, whose corners are fixed, so it restates the rows of
 ``signoff/dentil.toml`` that these benches feed, with the specification's
-limits. The start-up rows run at the corner's own supply and not at 1.62 V.
+limits, and the project's own rows of the two step benches with their limits.
+The start-up rows run at the corner's own supply and not at 1.62 V.
 ``function_typical`` and ``supply_current`` are printed but gate nothing,
 because the specification holds them at typical, 1.8 V and 27 C only.
 
 Results
 -------
 
-Every figure below is from the schematic netlists, made by
-``signoff run signoff/crossings/crossings.toml`` at the corner of its column.
-Every figure meets its limit.
+Every figure below is from the schematic netlists of commit 4bb7867, made by
+``make crossings`` (``signoff run signoff/crossings/crossings.toml``) at the
+corner of its column. Every figure meets its limit except ``column_step_settle``
+at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,53 +111,53 @@ Every figure meets its limit.
    * - ``sbs_headroom`` (mV)
      - 150 or more
      - 409
-     - 646
+     - 645
      - 266
-     - 717
+     - 716
      - 338
      - 789
      - 302
-     - 753
+     - 752
    * - ``function_typical`` (%), printed
      - 5
-     - 2.65
-     - 1.77
-     - 0.14
-     - 1.50
-     - 0.67
-     - 1.11
-     - 0.37
-     - 1.33
+     - 2.79
+     - 1.49
+     - 0.08
+     - 1.69
+     - 0.45
+     - 1.31
+     - 0.16
+     - 1.53
    * - ``supply_current`` (uA), printed
      - 32
-     - 20.2
-     - 19.4
-     - 19.6
-     - 20.1
-     - 19.6
-     - 20.0
-     - 19.6
-     - 20.0
+     - 24.0
+     - 23.1
+     - 23.3
+     - 23.8
+     - 23.2
+     - 23.7
+     - 23.3
+     - 23.8
    * - ``startup`` (us)
      - 50
-     - 20.0
-     - 17.0
-     - 27.0
-     - 16.7
-     - 21.3
-     - 15.4
-     - 23.7
-     - 16.0
+     - 25.2
+     - 20.7
+     - 33.5
+     - 20.5
+     - 27.5
+     - 19.2
+     - 29.8
+     - 19.8
    * - ``start_overshoot``
      - 1.2
-     - 1.067
-     - 1.133
-     - 1.152
-     - 1.062
-     - 1.153
-     - 1.063
-     - 1.152
-     - 1.065
+     - 1.002
+     - 1.002
+     - 1.002
+     - 1.003
+     - 1.001
+     - 1.002
+     - 1.002
+     - 1.002
    * - ``startup_final`` (%)
      - 2
      - 0
@@ -172,20 +174,20 @@ Every figure meets its limit.
      - 0.22
      - 0.22
      - 0.27
-     - 0.22
+     - 0.21
      - 0.27
-     - 0.22
+     - 0.21
      - 0.27
    * - ``powerdown_supply`` (nA)
      - 100
-     - 0.61
-     - 0.40
-     - 0.32
+     - 1.35
+     - 0.91
+     - 0.69
+     - 1.61
      - 0.71
-     - 0.33
-     - 0.67
-     - 0.32
-     - 0.68
+     - 1.51
+     - 0.70
+     - 1.53
    * - ``compliance`` (%)
      - 1
      - 0.049
@@ -196,6 +198,92 @@ Every figure meets its limit.
      - 0.044
      - 0.047
      - 0.045
+   * - ``trim_step_overshoot``
+     - 1.1
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 1.0001
+   * - ``trim_step_undershoot``
+     - 0.9 or more
+     - 0.994
+     - 0.992
+     - 0.989
+     - 0.992
+     - 0.992
+     - 0.993
+     - 0.991
+     - 0.992
+   * - ``trim_step_settle`` (us)
+     - 5
+     - 3.27
+     - 2.66
+     - 3.02
+     - 2.88
+     - 3.84
+     - 2.97
+     - 3.30
+     - 2.92
+   * - ``column_step_deviation`` (%)
+     - 5
+     - 1.78
+     - 2.74
+     - 1.86
+     - 1.56
+     - 3.03
+     - 2.28
+     - 2.43
+     - 2.05
+   * - ``column_step_settle`` (us)
+     - 0.5
+     - 0.035
+     - 1.695
+     - 0.030
+     - 0.035
+     - 0.055
+     - 1.755
+     - 0.036
+     - 0.042
+
+The row change misses its settling time at the two crossings that pair 1.98 V
+with a slow nfet threshold or a cold die. The filters between VGN and the sink
+gates are nfets with their gates on VRG, which follows VDD, so at 1.98 V they
+conduct about twice as hard as at 1.62 V. SINK0 then stays 1.1% to 1.25% away
+for about 1.7 us while the stepping columns fall, and again after they rise, as
+their sinks leave and re-enter saturation and their gate charge moves through
+VGN. At 1.62 V the trim settling, not the row change, is the tight figure
+(3.84 us at fs 1.62 V 0 C here, 4.20 us at ss on the extracted core in CI), so
+the filters cannot simply be made slower. Three changes were tried on scratch
+copies of the schematic, each judged by the ``column_step`` bench at ss 1.98 V
+0 C and fs 1.98 V 85 C and the ``trim_step`` bench at fs 1.62 V 0 C, sf 1.62 V
+0 C and ss 1.62 V 0 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Row change settling, ss 1.98 V 0 C and fs 1.98 V 85 C
+     - Trim settling, fs, sf and ss at 1.62 V 0 C
+   * - none (this design)
+     - 1.69 us and 1.75 us
+     - 3.84 us, 3.02 us and 3.74 us
+   * - filters W 0.42 L 16 instead of L 12
+     - 0.75 us and 0.87 us, the fall within 1% but not the rise
+     - 4.70 us, 3.43 us and 4.40 us
+   * - VRG clamped by three nfet diodes (W 1 L 1) to VSS
+     - 1.69 us and 1.73 us, VRG still 1.93 V to 1.96 V
+     - 3.85 us, 3.05 us and 3.76 us
+   * - filters of L 16 and the trim drivers' slew bias doubled
+     - 0.75 us and 0.87 us
+     - 4.61 us, 3.38 us and 4.33 us
+
+None holds both rows with margin, because the extracted trim cell adds about
+0.5 us to the trim settling. A filter gate line that does not follow VDD, or
+more transconductance on VGN, is what remains.
 
 ``startup_final`` prints 0 because the sinks reach the same currents to every
 printed digit after the ramp and after the restart. With EN low the start-up

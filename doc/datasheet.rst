@@ -255,8 +255,7 @@ The figures in the tables below name the run that made them, by key:
      - schematic
    * - XNG
      - ``signoff run signoff/crossings/crossings.toml`` (``make crossings``),
-       on the design before the gate filters and the steered trim array, not
-       repeated since
+       same commit
      - schematic
 
 The corners are tt 1.8 V 27 C (``tt_1v80_27C``), ss 1.62 V 0 C
@@ -1325,18 +1324,18 @@ The project's rows on the inside of the core all pass in run CI:
 
 The crossings of process, supply and temperature outside the three corners
 (ff 1.62 V 85 C, ss 1.98 V 0 C, sf, fs and tt at 1.62 V 0 C and at 1.98 V 85 C)
-run the ``function``, ``startup`` and ``compliance`` benches on the schematic
-(run XNG), outside CI, and are recorded in the Crossings document. Run XNG was
-made on the design before the gate filters, the capacitors on VGN and VCN and
-the steered trim array, and was not repeated for the present design. Its
-figures belong to that earlier design and are kept here only as its record. All
-rows met their limits there. The slowest start was 27.0 us (sf 1.62 V 0 C), the
-highest overshoot 1.153 (fs 1.62 V 0 C), the lowest SBS cascode voltage 266 mV
-(sf 1.62 V 0 C) and the largest compliance change 0.050% (sf 1.62 V 0 C). The
-untrimmed sink error at code 16, printed there because the specification holds
-it at tt only, reached 2.65% at ff 1.62 V 85 C. The present design starts more
-slowly than that one (31.7 us at ss 1.62 V 0 C in run CI), so the crossings'
-start-up figures do not bound it.
+run the ``function``, ``startup``, ``compliance``, ``trim_step`` and
+``column_step`` benches on the schematic (run XNG), outside CI, and are recorded
+in the Crossings document. The slowest start was 33.5 us (sf 1.62 V 0 C), the
+highest start overshoot 1.003, the lowest SBS cascode voltage 266 mV (sf 1.62 V
+0 C), the largest compliance change 0.050% (sf 1.62 V 0 C) and the slowest trim
+settling 3.84 us (fs 1.62 V 0 C). The untrimmed sink error at code 16, printed
+there because the specification holds it at tt only, reached 2.79% at ff
+1.62 V 85 C. Every row met its limit except the settling after a row change at
+ss 1.98 V 0 C (1.69 us) and fs 1.98 V 85 C (1.75 us) against 0.5 us, where the
+sink gate filters, whose gates follow VDD, pass more of the row change to SINK0.
+That miss is listed as open, and the Crossings document records the three
+changes that were tried.
 
 Mismatch is sampled only where a row asks for it: 50 samples at tt for the sink
 pair, 20 at each corner for the trim, and 20 at ss for the start-up. The

@@ -266,7 +266,8 @@ datasheet, unless a row names another run.
      - project rows ``column_step_deviation`` (5%) and ``column_step_settle``
        (0.5 us), every corner: 1.75% to 2.73% and 0.035 us to
        0.044 us (CI); planted fault
-       ``bank_vcn_caps_on_vgn``
+       ``bank_vcn_caps_on_vgn``; at the crossings the settling misses at ss
+       1.98 V 0 C and fs 1.98 V 85 C (1.69 us and 1.75 us), listed open
    * - 17
      - ``dentil_trim`` extracted with wire resistance read ``trim_gain`` 0.124%
        to 0.136% against 0.05%. The master's VSS return ran to a pin at the

@@ -284,3 +284,17 @@ and feeding the dump, probed as ``v(xdut.xtrim.xua22.c)``. On the extracted cell
 the node is named ``xua22_c``, and the probe voided the run (tt). The figure was taken
 out of the deck, and its schematic values stand in the note on the dump switch
 above.
+
+Row change at 1.98 V with the gate filters
+------------------------------------------
+``make crossings`` with the ``column_step`` bench added read a settling time of
+1.69 us at ss 1.98 V 0 C and 1.75 us at fs 1.98 V 85 C against 0.5 us, while
+every signed-off corner and the other crossings stayed under 0.06 us. The sink
+gate filters have their gates on VRG, which follows VDD, so at 1.98 V they
+conduct about twice as hard and pass more of the gate charge that the stepping
+sinks move through VGN. SINK0 then stays 1.1% away for most of the falling
+columns' slew. Longer filters, a diode clamp on VRG and faster trim drivers
+were tried (the Crossings document gives their figures). None held the row
+change without taking the trim settling at 1.62 V close to its 5 us, so the
+miss is listed as open.
+

@@ -98,9 +98,10 @@ scratch copy of its configuration with `parasitics = "rc"` (wire resistance),
 
 The crossings of process, supply and temperature outside the three corners
 (sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
-in `doc/crossings.rst`. The record there belongs to the design before
-the gate lines and the trim array were repaired, and was not run again for this
-one.
+in `doc/crossings.rst`. There every row holds except the settling after a row
+change at ss 1.98 V 0 C and fs 1.98 V 85 C (1.69 us and 1.75 us against
+0.5 us), which stands in `signoff/pending` with the three changes that were
+tried.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
 their least, typical and greatest values, the trim procedure, start-up and
@@ -261,7 +262,8 @@ HOME it took 10 min 38 s on eight cores, and all three configurations ended
 `SIGNOFF PASS`. The two-core time (28 min 47 s, `taskset -c 0,1 bash .ci/run`)
 was measured on the design before the trim and gate-line repair and was not
 repeated. `make test` prints `signoff/pending`, the list of what is not built
-or not met yet, which is now empty.
+or not met yet. It now holds only that crossing miss, which `make crossings`
+reports as `SIGNOFF OPEN` and which CI does not run.
 
 ## Files
 
