@@ -259,7 +259,9 @@ make plots       # the datasheet's plots in doc/, from bench runs at the three c
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
 would, and then `make test`. On a clean clone of commit 4bb7867 with an empty
 HOME it took 10 min 38 s on eight cores, and all three configurations ended
-`SIGNOFF PASS`. The two-core time (28 min 47 s, `taskset -c 0,1 bash .ci/run`)
+`SIGNOFF PASS`. The same run on commit b0e5c29, which changed only the model's
+default coefficients, the documents, the crossings and the pending list, took
+9 min 32 s and gave the same figures. The two-core time (28 min 47 s, `taskset -c 0,1 bash .ci/run`)
 was measured on the design before the trim and gate-line repair and was not
 repeated. `make test` prints `signoff/pending`, the list of what is not built
 or not met yet. It now holds only that crossing miss, which `make crossings`
