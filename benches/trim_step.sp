@@ -63,7 +63,6 @@ while interval < 8
   let ends[interval] = 60u + interval * 10u
   let interval = interval + 1
 end
-let starts[0] = 0
 
 * every change of every sink: peak over the higher settled value, dip under the lower,
 * and the last time outside 1% of the new settled value

@@ -39,12 +39,12 @@ xrg7 VGN VRG GN7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.
 xrf VRG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcf VSS VRG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VGN capacitor, 11 pf, which halves the part of the row-change dip that the filters pass
-* and costs 0.9 us of the settling after a code change
+* VGN capacitor, 11 pf, which cuts the part of the row-change dip that the filters pass
+* while a code change still settles well inside 5 us
 xdg VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * the seven cascodes return their channel charge to VCN as their columns rise again, and 18 pf holds that kick
-* near 13 mv (the eighth sink 2.6 % high at ss 0 c) while VCN still charges in about 5 us at start-up
+* near 12 mv (the eighth sink 2.7 % high at ss 0 c) while VCN still charges in about 5 us at start-up
 xdc0 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdc1 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdc2 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
