@@ -13,13 +13,14 @@ vip vdd vddip 0
 rlow low 0 1k
 rhigh high vdd 1k
 xien low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1
 xit0 high 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xit1 high 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
 xit2 high 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
 xit3 high 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 xit4 low 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 
-xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil
+xdut vddip 0 en stby trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil
 
 .include $ROOT/benches/columns.spice
 

@@ -13,7 +13,7 @@ iprobe 0 vgp dc 0 ac 0
 xmirror vddip 0 vgp vcp gmi gwi gsb vcs dentil_mirror
 xstartup vddip 0 en gmi vgp vcp vgn vcn stu dentil_startup
 xtrim vddip 0 vgp vcp trim0 trim1 trim2 trim3 trim4 vgn vcn dentil_trim
-xbank vddip 0 vgn vcn s0 s1 s2 s3 s4 s5 s6 s7 dentil_bank
+xbank vddip 0 vgn vcn 0 s0 s1 s2 s3 s4 s5 s6 s7 dentil_bank
 }
 set instances {xscm dentil_scm xmirror dentil_mirror xstartup dentil_startup xtrim dentil_trim xbank dentil_bank}
 

@@ -43,7 +43,7 @@ for {set sink 0} {$sink < 8} {incr sink} {
 set body [join [list \
     "venable enable_drive 0 pwl(0 0 200u 0 200.1u $vdd 300u $vdd 300.1u 0)" \
     "renable enable_drive enable 1k" \
-    "xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil" \
+    "xdut vddip 0 en stby trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil" \
     ".save [join $vectors]"] "\n"]
 set control [list "tran 0.1u 400u" "wrdata startup.dat [join $vectors]"]
 spice::run startup [dentil::bench_deck "model: supply ramp and EN restart" $corner_temp \

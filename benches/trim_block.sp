@@ -18,16 +18,18 @@ vip vdd vddip 0
 
 * code 16 to 90 us, code 0 to 140 us, then code 31, through kit inverters
 rlow low 0 1k
+rhigh high vdd 1k
 vbit low_bits 0 pwl(0 {vdd} 10u {vdd} 140u {vdd} 140.1u 0)
 vtop top_bit 0 pwl(0 0 90u 0 90.1u {vdd} 140u {vdd} 140.1u 0)
 xien low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1
 xit0 low_bits 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xit1 low_bits 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
 xit2 low_bits 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
 xit3 low_bits 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 xit4 top_bit 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 
-xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil
+xdut vddip 0 en stby trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil
 
 .include $ROOT/benches/columns.spice
 

@@ -20,14 +20,16 @@ rb2 b0 in2 1k
 rb3 b3 in3 1k
 rb4 b4 in4 1k
 rlow low 0 1k
+rhigh high vdd 1k
 xien low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1
 xit0 in0 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xit1 in1 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
 xit2 in2 0 0 vdd vdd trim2 sky130_fd_sc_hd__inv_1
 xit3 in3 0 0 vdd vdd trim3 sky130_fd_sc_hd__inv_1
 xit4 in4 0 0 vdd vdd trim4 sky130_fd_sc_hd__inv_1
 
-xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 p4 p5 p6 p7 dentil
+xdut vddip 0 en stby trim0 trim1 trim2 trim3 trim4 p0 p1 p2 p3 p4 p5 p6 p7 dentil
 
 * the column's own vsense counts its 1 pF, so each sink is sensed at its pin
 .include $ROOT/benches/columns.spice

@@ -20,7 +20,8 @@ proc dentil::controls {code {enable low}} {
         error "trim code \"$code\" is not an integer from 0 to 31"
     }
     set lines [list "rlow low 0 1k" "rhigh high vdd 1k" \
-        "xien $enable 0 0 vdd vdd en sky130_fd_sc_hd__inv_1"]
+        "xien $enable 0 0 vdd vdd en sky130_fd_sc_hd__inv_1" \
+        "xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1"]
     for {set bit 0} {$bit < 5} {incr bit} {
         set input [expr {($code >> $bit) & 1 ? "low" : "high"}]
         lappend lines "xit$bit $input 0 0 vdd vdd trim$bit sky130_fd_sc_hd__inv_1"
@@ -60,7 +61,7 @@ proc dentil::sink_deck {title code vdd temp data} {
             "let sinks\[$sink\] = sink$sink"
     }
     lappend control {*}[spice::detach sinks] "wrdata $data sinks"
-    set body "xdut vddip 0 en trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil\n.save [join $saves]"
+    set body "xdut vddip 0 en stby trim0 trim1 trim2 trim3 trim4 s0 s1 s2 s3 s4 s5 s6 s7 dentil\n.save [join $saves]"
     return [bench_deck $title $temp "pwl(0 0 10u $vdd)" $code $body $control]
 }
 
