@@ -33,9 +33,10 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
 
-# regenerates trim/table.tcl from the whole IP at tt (about 7 minutes)
+# regenerates trim/table.tcl from the whole IP at tt (about 7 minutes), and the model's gains from it
 table: tools
 	tclsh trim/make_table.tcl
+	tclsh model/make_gains.tcl
 
 clean:
 	rm -rf build spec
