@@ -57,6 +57,8 @@ plots: tools layout-png
 	  $(SIGNOFF) sim signoff/dentil.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  mkdir -p build/plots/$$bench && cp -R build/signoff/dentil.sim.$$bench/spec/$$bench/. build/plots/$$bench/ || exit 1; \
 	done; done
-	$(SIGNOFF) sim signoff/dentil.toml trim --corner tt_1v80_27C --samples 0
-	mkdir -p build/plots/trim && cp build/signoff/dentil.sim.trim/spec/values.csv build/plots/trim/
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dentil.toml codes --corner $$corner --samples 0 --at vdd=1.8 --at temp=27 || exit 1; \
+	  mkdir -p build/plots/codes && cp -R build/signoff/dentil.sim.codes/spec/codes/. build/plots/codes/ || exit 1; \
+	done
 	tclsh doc/plots.tcl build/plots

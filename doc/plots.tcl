@@ -187,8 +187,9 @@ plot [join $plots ", \\\n    "]
 "
 }
 
-# SINK0 against a swept voltage, one curve a corner: {datablocks plot-clauses}
-proc sink_curves {runs bench what low high slack label} {
+# SINK0 against a swept voltage in percent of its own value at REFERENCE
+# volts, one curve a corner: {datablocks plot-clauses}
+proc sink_curves {runs bench what low high slack reference label} {
     global corners colours
     set data ""
     set plots {}
@@ -199,9 +200,10 @@ proc sink_curves {runs bench what low high slack label} {
         set current [measure::column $rows 2]
         check_span $path $what $swept $low $high $slack
         check_current $path "SINK0 current" $current
+        set nominal [measure::value_at $swept $current $reference]
         set process [string range $corner 0 1]
         append data [datablock ${bench}_$process [lmap volts $swept amps $current {
-            list $volts [expr {$amps * 1e6}]
+            list $volts [expr {100.0 * ($amps / $nominal - 1.0)}]
         }]]
         lappend plots "\$${bench}_$process with lines lc rgb \"[dict get $colours $corner]\"\
             title \"[{*}$label $corner]\""
@@ -220,13 +222,13 @@ proc whole_corner {corner} {
 # SINK0 against the slow supply ramp of the line bench
 proc plot_supply {runs target} {
     global style
-    lassign [sink_curves $runs line "the supply" 1.62 1.98 0.002 process_and_temp] data plots
+    lassign [sink_curves $runs line "the supply" 1.62 1.98 0.002 1.8 process_and_temp] data plots
     draw $runs $target "$style
 $data
 set title \"SINK0 current against supply at code 16, each corner at its own temperature\"
 set xlabel \"VDD (V)\"
-set ylabel \"SINK0 current (uA)\"
-set format y \"%.3f\"
+set ylabel \"Change from the value at 1.8 V (%)\"
+set format y \"%.2f\"
 set xrange \[1.6:2.0\]
 set key center right
 plot $plots
@@ -236,12 +238,12 @@ plot $plots
 # SINK0 through 1 kohm from a swept source, against its own node
 proc plot_compliance {runs target} {
     global style
-    lassign [sink_curves $runs compliance "the SINK0 node" 0.4 1.5 0.005 whole_corner] data plots
+    lassign [sink_curves $runs compliance "the SINK0 node" 0.4 1.5 0.005 1.0 whole_corner] data plots
     draw $runs $target "$style
 $data
 set title \"SINK0 current against its node voltage at code 16\"
 set xlabel \"SINK0 voltage (V)\"
-set ylabel \"SINK0 current (uA)\"
+set ylabel \"Change from the value at 1.0 V (%)\"
 set format y \"%.3f\"
 set xrange \[0.35:1.55\]
 set key center right
@@ -249,50 +251,67 @@ plot $plots
 "
 }
 
-# trim table gain times the untrimmed current that the trim bench measured
+# mean sink current at the simulated codes of each corner, 1.8 V and 27 C,
+# beside the trim table's gains times that corner's own code-16 current
 proc plot_trim {runs target} {
-    global style
+    global corners colours style
     set gains [trim::CheckTable [trim::DefaultTable]]
-
-    set path [file join $runs trim values.csv]
-    set found {}
-    foreach line [read_lines $path row,where,value,unit,netlist] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path: line \"$line\" does not have five fields"
+    set data ""
+    set plots {}
+    foreach corner $corners {
+        set folders [glob -nocomplain -types d -directory [file join $runs codes] ${corner}_*]
+        if {[llength $folders] != 1} {
+            fail "[file join $runs codes]: [llength $folders] run folders of $corner, expected one from make plots"
         }
-        lassign $fields row where value unit
-        if {$row eq "untrimmed_current" && [string match "tt_1v80_27C *" $where]} {
-            if {$unit ne "uA"} {
-                fail "$path: untrimmed current is in \"$unit\", not uA"
+        set path [file join [lindex $folders 0] codes.dat]
+        set codes {}
+        set currents {}
+        set number 1
+        foreach line [read_lines $path "# code mean_a"] {
+            incr number
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 2} {
+                fail "$path line $number: [llength $fields] fields, expected 2"
             }
-            lappend found [measure::Number "$path untrimmed current" $value]
+            lassign $fields code current
+            if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+                fail "$path line $number: code \"$code\" is not 0 to 31"
+            }
+            if {$codes ne {} && $code <= [lindex $codes end]} {
+                fail "$path line $number: code $code does not rise"
+            }
+            set current [measure::Number "$path line $number current" $current]
+            check_current $path "mean sink current at code $code" [list $current]
+            lappend codes $code
+            lappend currents [expr {$current * 1e6}]
         }
-    }
-    if {[llength $found] != 1} {
-        fail "$path: [llength $found] untrimmed_current rows at tt_1v80_27C, expected 1"
-    }
-    set untrimmed [lindex $found 0]
-    check_current $path "untrimmed current" [list [expr {$untrimmed * 1e-6}]]
-
-    set table {}
-    set law {}
-    for {set code 0} {$code < 32} {incr code} {
-        lappend table [list $code [expr {[lindex $gains $code] * $untrimmed}]]
-        lappend law [list $code [expr {(24 + $code) / 40.0 * $untrimmed}]]
+        if {[lindex $codes 0] != 0 || [lindex $codes end] != 31 || 16 ni $codes || [llength $codes] < 5} {
+            fail "$path: codes [join $codes {, }] do not run from 0 to 31 through 16"
+        }
+        set untrimmed [lindex $currents [lsearch -exact $codes 16]]
+        set table {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend table [list $code [expr {[lindex $gains $code] * $untrimmed}]]
+        }
+        set process [string range $corner 0 1]
+        set colour [dict get $colours $corner]
+        append data [datablock codes_$process [lmap code $codes current $currents {list $code $current}]] \
+            [datablock table_$process $table]
+        lappend plots "\$table_$process with lines dt 2 lc rgb \"$colour\" notitle" \
+            "\$codes_$process with points pt 7 ps 0.9 lc rgb \"$colour\" title \"$process, simulated\""
     }
     draw $runs $target "$style
-[datablock table $table][datablock law $law]
-set title \"Sink current against trim code at tt, 1.8 V, 27 C: table gain x untrimmed [format %.4f $untrimmed] uA\"
+$data
+set title \"Mean sink current against trim code at 1.8 V and 27 C, each process corner\"
 set xlabel \"Trim code\"
-set ylabel \"Sink current (uA)\"
+set ylabel \"Sink current, mean of eight (uA)\"
 set format y \"%.2f\"
 set xrange \[-1:32\]
 set xtics 0, 4, 31
 set key top left
-plot \$law with lines lc rgb \"#808080\" title \"(24 + code) / 40 x untrimmed\", \\
-    \$table with points pt 7 ps 0.9 lc rgb \"#1f5fbf\" title \"trim table x untrimmed\", \\
-    1.0 with lines dt 2 lc rgb \"#c8321e\" title \"1.00 uA\"
+plot [join $plots ", \\\n    "], \\
+    NaN with lines dt 2 lc rgb \"#808080\" title \"trim table x code 16\", \\
+    1.0 with lines dt 3 lc rgb \"#808080\" title \"1.00 uA\"
 "
 }
 

@@ -270,6 +270,164 @@ test measure-tian-7 {singular loop} -body {
     measure::tian {0 0} {0 0} {0 0} {-1 0}
 } -returnCodes error -match glob -result "measure: *"
 
+# at_frequency: a decade sweep computes its points, so they miss by rounding
+set sweep {}
+for {set point 0} {$point <= 60} {incr point} {
+    set frequency [expr {1e3 * 10 ** ($point / 20.0)}]
+    lappend sweep [list $frequency $point]
+}
+
+test measure-frequency-1 {the row at 100 kHz of a decade sweep} -body {
+    lassign [measure::at_frequency $sweep 1e5] frequency point
+    list [expr {abs($frequency - 1e5) < 1e-6}] $point
+} -result {1 40}
+
+test measure-frequency-2 {the first and the last row} -body {
+    list [lindex [measure::at_frequency $sweep 1e3] 1] [lindex [measure::at_frequency $sweep 1e6] 1]
+} -result {0 60}
+
+test measure-frequency-3 {the same rows in reverse order} -body {
+    lindex [measure::at_frequency [lreverse $sweep] 1e5] 1
+} -result 40
+
+foreach {label rows frequency} {
+    between {{1000.0 1} {1258.9 2}} 1100
+    twice {{1000.0 1} {1000.0 2}} 1000
+    garbled {{1e3 1} {x 2}} 1000
+    zero {{0 1} {1e3 2}} 0
+    empty {} 1000
+} {
+    test measure-frequency-fail-$label "at_frequency fails: $label" -body {
+        measure::at_frequency $rows $frequency
+    } -returnCodes error -match glob -result "measure: *"
+}
+
+# common_part: each of eight carries 4 (shared) + 1 (own), in any unit squared
+test measure-common-1 {shared power of 4 among eight} -body {
+    measure::common_part [expr {sqrt(8 * 5 + 56 * 4)}] [expr {sqrt(5)}] 8
+} -match near -result {2.0 1e-12}
+
+test measure-common-2 {uncorrelated outputs share nothing} -body {
+    measure::common_part [expr {sqrt(8) * 3e-12}] 3e-12 8
+} -match near -result {0.0 1e-18}
+
+test measure-common-3 {fully correlated outputs share all} -body {
+    measure::common_part [expr {8 * 3e-12}] 3e-12 8
+} -match near -result {3e-12 1e-24}
+
+test measure-common-4 {two outputs} -body {
+    measure::common_part [expr {sqrt(2 * 5 + 2 * 4)}] [expr {sqrt(5)}] 2
+} -match near -result {2.0 1e-12}
+
+test measure-common-5 {sum and single swapped fail} -body {
+    measure::common_part [expr {sqrt(5)}] [expr {sqrt(8 * 5 + 56 * 4)}] 8
+} -returnCodes error -match glob -result "measure: *less than*"
+
+foreach {label sum single count} {
+    negative -1.0 0.1 8
+    one 2.0 1.0 1
+    count 2.0 1.0 eight
+    garbled 2.0 nan 8
+} {
+    test measure-common-fail-$label "common_part fails: $label" -body {
+        measure::common_part $sum $single $count
+    } -returnCodes error -match glob -result "measure: *"
+}
+
+# rejection_db: 1 V of ripple on 1.8 V moving 1 uA by 1/180 uA is 40 dB
+test measure-rejection-1 {40 dB} -body {
+    set moved [expr {1e-6 / 180}]
+    measure::rejection_db [list [expr {0.6 * $moved}] [expr {-0.8 * $moved}]] 1e-6 1.8
+} -match near -result {40.0 1e-9}
+
+test measure-rejection-2 {twice the response is 6 dB less} -body {
+    set moved [expr {2e-6 / 180}]
+    measure::rejection_db [list 0 $moved] 1e-6 1.8
+} -match near -result {33.9794 1e-4}
+
+test measure-rejection-3 {a negative current or response gives the same} -body {
+    set moved [expr {1e-6 / 180}]
+    list [measure::rejection_db [list [expr {-$moved}] 0] -1e-6 1.8] \
+        [measure::rejection_db [list 0 [expr {-$moved}]] 1e-6 1.8]
+} -match near -result {40.0 1e-9}
+
+test measure-rejection-4 {a current that moves more than the supply is negative} -body {
+    measure::rejection_db {1e-5 0} 1e-6 1.0
+} -match near -result {-20.0 1e-9}
+
+foreach {label response current supply} {
+    still {0 0} 1e-6 1.8
+    zero {1e-9 0} 0 1.8
+    supply {1e-9 0} 1e-6 0
+    garbled {1e-9 x} 1e-6 1.8
+    single {1e-9} 1e-6 1.8
+} {
+    test measure-rejection-fail-$label "rejection_db fails: $label" -body {
+        measure::rejection_db $response $current $supply
+    } -returnCodes error -match glob -result "measure: *"
+}
+
+# output_rc: 1 Gohm beside 40 fF at 1 kHz
+test measure-output-1 {1 Gohm and 40 fF} -body {
+    set susceptance [expr {2 * acos(-1) * 1e3 * 40e-15}]
+    lassign [measure::output_rc [list 1e-9 $susceptance] 1e3] resistance capacitance
+    list [expr {abs($resistance - 1e9) < 1}] [expr {abs($capacitance - 40e-15) < 1e-21}]
+} -result {1 1}
+
+test measure-output-2 {conductance and susceptance swapped give another answer} -body {
+    set susceptance [expr {2 * acos(-1) * 1e3 * 40e-15}]
+    lassign [measure::output_rc [list $susceptance 1e-9] 1e3] resistance capacitance
+    expr {abs($resistance - 1e9) < 1e6 || abs($capacitance - 40e-15) < 1e-17}
+} -result 0
+
+test measure-output-3 {a tenfold frequency reads a tenth of the capacitance} -body {
+    set susceptance [expr {2 * acos(-1) * 1e3 * 40e-15}]
+    lindex [measure::output_rc [list 1e-9 $susceptance] 1e4] 1
+} -match near -result {4e-15 1e-21}
+
+foreach {label admittance frequency} {
+    negative {-1e-9 1e-10} 1e3
+    open {0 1e-10} 1e3
+    zero {1e-9 1e-10} 0
+    backwards {1e-9 1e-10} -1e3
+    garbled {1e-9 inf} 1e3
+} {
+    test measure-output-fail-$label "output_rc fails: $label" -body {
+        measure::output_rc $admittance $frequency
+    } -returnCodes error -match glob -result "measure: *"
+}
+
+# value_at
+test measure-value-1 {between two points} -body {
+    measure::value_at {1.6 1.7 1.9 2.0} {10 20 40 50} 1.8
+} -match near -result {30.0 1e-9}
+
+test measure-value-2 {on a point and at both ends} -body {
+    list [measure::value_at {1 2 3} {5 7 4} 2] [measure::value_at {1 2 3} {5 7 4} 1] [measure::value_at {1 2 3} {5 7 4} 3]
+} -result {7.0 5.0 4.0}
+
+test measure-value-3 {falling xs give the same line} -body {
+    measure::value_at {2.0 1.9 1.7 1.6} {50 40 20 10} 1.8
+} -match near -result {30.0 1e-9}
+
+test measure-value-4 {a quarter of the way, not halfway} -body {
+    measure::value_at {0 4} {0 1} 1
+} -match near -result {0.25 1e-12}
+
+foreach {label xs ys x} {
+    outside {1 2 3} {1 2 3} 3.5
+    below {1 2 3} {1 2 3} 0.5
+    flat {1 2 2 3} {1 2 3 4} 2.5
+    turning {1 3 2} {1 2 3} 2.5
+    lengths {1 2 3} {1 2} 1.5
+    single {1} {1} 1
+    garbled {1 x 3} {1 2 3} 2
+} {
+    test measure-value-fail-$label "value_at fails: $label" -body {
+        measure::value_at $xs $ys $x
+    } -returnCodes error -match glob -result "measure: *"
+}
+
 test measure-package {package name and version} -body {
     package present dentil::measure
 } -result 1.0

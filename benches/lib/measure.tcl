@@ -182,3 +182,97 @@ proc measure::tian {node1 current1 node2 current2} {
     }
     return [list [expr {($nr * $mr + $ni * $mi) / $scale}] [expr {($ni * $mr - $nr * $mi) / $scale}]]
 }
+
+# spectra
+# ROWS hold a frequency and then values; the row at exactly FREQUENCY (within
+# 1 ppm, as a decade sweep computes its points) is returned.
+proc measure::at_frequency {rows frequency} {
+    set frequency [Nonzero frequency $frequency]
+    set found {}
+    foreach row $rows {
+        set here [Number "a frequency" [lindex $row 0]]
+        if {abs($here - $frequency) <= 1e-6 * abs($frequency)} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        Fail "[llength $found] points at $frequency Hz, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# The part common to COUNT alike outputs, from the noise of their sum and of
+# one of them (densities or rms values). With S the power of one and C the
+# power that every pair shares, the sum carries COUNT S + COUNT (COUNT - 1) C.
+proc measure::common_part {sum single count} {
+    set sum [Number sum $sum]
+    set single [Number single $single]
+    if {![string is integer -strict $count] || $count < 2} {
+        Fail "count \"$count\" is not an integer of 2 or more"
+    }
+    if {$sum < 0 || $single < 0} {
+        Fail "noise of $sum and $single is negative"
+    }
+    set power [expr {($sum * $sum - $count * $single * $single) / ($count * ($count - 1.0))}]
+    if {$power < 0} {
+        Fail "the sum ($sum) is less than $count uncorrelated outputs of $single carry"
+    }
+    return [expr {sqrt($power)}]
+}
+
+# Supply rejection in dB: the relative supply change over the relative
+# current change, 20 log10((dV / V) / (dI / I)), for 1 V of ripple that
+# moves CURRENT by RESPONSE {re im}. Positive while the current moves less.
+proc measure::rejection_db {response current supply} {
+    lassign [Complex response $response] re im
+    set current [Nonzero current $current]
+    set supply [Nonzero supply $supply]
+    set moved [expr {hypot($re, $im)}]
+    if {$moved == 0.0} {
+        Fail "the ripple does not move the current"
+    }
+    return [expr {20.0 * log10(abs($current) / (abs($supply) * $moved))}]
+}
+
+# Output resistance in ohm and capacitance in F of a pin from its admittance
+# {re im} at FREQUENCY; a pin that gives current back is no sink and fails.
+proc measure::output_rc {admittance frequency} {
+    lassign [Complex admittance $admittance] conductance susceptance
+    set frequency [Nonzero frequency $frequency]
+    if {$frequency < 0} {
+        Fail "frequency $frequency is negative"
+    }
+    if {$conductance <= 0} {
+        Fail "output conductance $conductance S is not positive"
+    }
+    return [list [expr {1.0 / $conductance}] [expr {$susceptance / (2.0 * acos(-1) * $frequency)}]]
+}
+
+# Y at X by straight lines between the points of XS, which must rise or fall
+# throughout; X outside XS fails.
+proc measure::value_at {xs ys x} {
+    set xs [Numbers xs $xs]
+    set ys [Numbers ys $ys]
+    set x [Number x $x]
+    SameLength {xs ys} $xs $ys
+    if {[llength $xs] < 2} {
+        Fail "xs has fewer than two points"
+    }
+    set direction [expr {[lindex $xs 1] > [lindex $xs 0] ? 1 : -1}]
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set step [expr {[lindex $xs $index] - [lindex $xs $index-1]}]
+        if {$step * $direction <= 0} {
+            Fail "xs does not rise or fall throughout (point $index)"
+        }
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x0 [lindex $xs $index-1]
+        set x1 [lindex $xs $index]
+        if {($x - $x0) * ($x - $x1) <= 0} {
+            set y0 [lindex $ys $index-1]
+            set y1 [lindex $ys $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    Fail "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+}
