@@ -33,6 +33,11 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
 
+# the model's coefficient sets, from the model bench at tt, ss and ff, one after another
+.PHONY: model-params
+model-params: tools layout
+	SIGNOFF=$(SIGNOFF) tclsh model/make_corners.tcl
+
 # regenerates trim/table.tcl from the whole IP at tt (about 7 minutes)
 table: tools
 	tclsh trim/make_table.tcl

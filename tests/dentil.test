@@ -71,6 +71,14 @@ test controls-5 {a bench's own node drives the EN inverter} -body {
     lsearch -inline [dentil::controls 0 enable] {xien *}
 } -result {xien enable 0 0 vdd vdd en sky130_fd_sc_hd__inv_1}
 
+test controls-6 {STBY is driven low unless a bench drives it} -body {
+    list [lsearch -inline [dentil::controls 0] {xisb *}] [lsearch -inline [dentil::controls 0 low standby] {xisb *}]
+} -result {{xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1} {xisb standby 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1}}
+
+test controls-7 {a bench's own node drives one trim bit, the code the others} -body {
+    lmap line [lsearch -all -inline [dentil::controls 16 low high {3 bit3}] {xit*}] {lindex $line 1}
+} -result {high high high bit3 low}
+
 test controls-4 {a code out of range fails} -body {
     dentil::controls 32
 } -returnCodes error -match glob -result {*not an integer from 0 to 31*}

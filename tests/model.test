@@ -8,6 +8,7 @@ set model [file join $root model]
 
 # defines gains_text and ::trim::table; it writes the header only as the main script
 source [file join $model make_gains.tcl]
+source [file join $root benches lib model.tcl]
 
 close [file tempfile scratch]
 file delete $scratch
@@ -45,7 +46,7 @@ proc run_testbench {gains {sources {}}} {
     }
     set image [file join $::scratch dentil_tb.vvp]
     file delete $image
-    if {[catch {exec iverilog -g2012 -I $::model -o $image {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -o $image {*}$sources 2>@1} message]} {
         error "iverilog: $message"
     }
     set status [catch {exec vvp -n $image +gains=$gains 2>@1} output]
@@ -170,6 +171,162 @@ test gains-6 {a non-finite gain fails} -body {
     list [catch {gains_text [lreplace $::trim::table 17 17 NaN]}] \
         [catch {gains_text [lreplace $::trim::table 17 17 Inf]}]
 } -result {1 1}
+
+# the model as the README compiles it, from a folder of its own
+proc in_folder {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $here
+    }
+}
+
+test include-1 {the model compiles from another folder with the README's command} -body {
+    set folder [file join $scratch elsewhere]
+    file mkdir $folder
+    in_folder $folder {
+        exec iverilog -g2012 -grelative-include -o dentil.vvp [file join $model dentil.sv] 2>@1
+    }
+    file isfile [file join $folder dentil.vvp]
+} -result 1
+
+test include-2 {the testbench passes when compiled from another folder} -body {
+    in_folder [file join $scratch elsewhere] {
+        run_testbench $gains
+    }
+} -result PASS
+
+# coefficients of a dentil elaborated from SOURCE with the parameter overrides OVERRIDES
+proc coefficients {source {overrides ""}} {
+    set lines [list "module show;" \
+        "  real sink \[0:7\];" \
+        "  dentil $overrides dut (.VDD(1.8), .TEMP(27.0), .EN(1'b1), .STBY(1'b0)," \
+        "    .TRIM0(1'b0), .TRIM1(1'b0), .TRIM2(1'b0), .TRIM3(1'b0), .TRIM4(1'b1)," \
+        "    .SINK0(sink\[0\]), .SINK1(sink\[1\]), .SINK2(sink\[2\]), .SINK3(sink\[3\])," \
+        "    .SINK4(sink\[4\]), .SINK5(sink\[5\]), .SINK6(sink\[6\]), .SINK7(sink\[7\]));" \
+        "  initial begin"]
+    foreach name $model::names {
+        lappend lines "    \$display(\"$name %.9g\", dut.$name);"
+    }
+    lappend lines "    \$finish;" "  end" "endmodule" ""
+    set show [write show.sv [join $lines \n]]
+    set image [file join $::scratch show.vvp]
+    file delete $image
+    exec iverilog -g2012 -grelative-include -o $image $source $show 2>@1
+    set output [exec vvp -n $image 2>@1]
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Z0-9_]+) (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# compares two sets of coefficients, name by name, to nine digits
+proc same_set {got expected} {
+    foreach name $model::names {
+        if {![dict exists $got $name]} {
+            error "$name is missing"
+        }
+        set value [dict get $got $name]
+        set wanted [dict get $expected $name]
+        if {abs($value - $wanted) > 1e-8 * abs($wanted)} {
+            error "$name is $value, the corners file gives $wanted"
+        }
+    }
+    return same
+}
+
+set corner_sets [model::read_corners [readtext [file join $model dentil_corners.svh]]]
+
+test corner-1 {the defaults are the tt set of the corners file} -body {
+    same_set [coefficients [file join $model dentil.sv]] [dict get $corner_sets tt]
+} -result same
+
+test corner-2 {CORNER selects the ss set} -body {
+    same_set [coefficients [file join $model dentil.sv] {#(.CORNER("ss"))}] [dict get $corner_sets ss]
+} -result same
+
+test corner-3 {CORNER selects the ff set} -body {
+    same_set [coefficients [file join $model dentil.sv] {#(.CORNER("ff"))}] [dict get $corner_sets ff]
+} -result same
+
+test corner-4 {the three sets differ, so a wrong selection shows} -body {
+    list [catch {same_set [dict get $corner_sets ss] [dict get $corner_sets tt]}] \
+        [catch {same_set [dict get $corner_sets ff] [dict get $corner_sets tt]}]
+} -result {1 1}
+
+test corner-5 {an unknown corner stops the model} -body {
+    coefficients [file join $model dentil.sv] {#(.CORNER("nokit"))}
+} -returnCodes error -match glob -result {*no coefficient set for corner "nokit"*}
+
+# a copy of the model with one change, beside copies of its include files
+proc changed_model {from to} {
+    set folder [file join $::scratch changed]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file {dentil_gains.svh dentil_corners.svh} {
+        file copy [file join $::model $file] $folder
+    }
+    set text [readtext [file join $::model dentil.sv]]
+    if {[string first $from $text] < 0} {
+        error "the model holds no \"$from\""
+    }
+    set path [file join $folder dentil.sv]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+test corner-6 {a changed default fails} -body {
+    same_set [coefficients [changed_model {`DENTIL_COEFFICIENT(T_TRIM)} 1.0e-6]] [dict get $corner_sets tt]
+} -returnCodes error -match glob -result {T_TRIM is 1e-06, the corners file gives *}
+
+test corner-7 {a default taken from another corner fails} -body {
+    same_set [coefficients [changed_model {parameter string CORNER = "tt"} {parameter string CORNER = "ff"}]] \
+        [dict get $corner_sets tt]
+} -returnCodes error -match glob -result {I_UNTRIMMED is *, the corners file gives *}
+
+test corner-8 {the corners file is what its generator writes from its sets} -body {
+    expr {[model::corners_text $corner_sets] eq [readtext [file join $model dentil_corners.svh]]}
+} -result 1
+
+# faults in a copy of the model, each caught by the testbench
+proc faulty_run {from to} {
+    run_testbench $::gains [list [file join $::model dentil_tb.sv] [changed_model $from $to]]
+}
+
+test fault-1 {wake delays of the two supply ends swapped} -body {
+    faulty_run {by_supply(T_WAKE_1V62, T_WAKE_1V80, T_WAKE_1V98)} {by_supply(T_WAKE_1V98, T_WAKE_1V80, T_WAKE_1V62)}
+} -returnCodes error -match glob -result {*FAIL: standby at 1.62 V, just before the wake*}
+
+test fault-2 {no hysteresis: the core starts again at VDD_OFF} -body {
+    faulty_run {if (VDD >= VDD_ON)} {if (VDD >= VDD_OFF)}
+} -returnCodes error -match glob -result {*FAIL: back up, just below VDD_ON*}
+
+test fault-3 {STBY ignored while running} -body {
+    faulty_run {else if (!awake)} {else if (1'b0)}
+} -returnCodes error -match glob -result {*FAIL: standby at 1.8 V, STBY high*}
+
+test fault-4 {a code change applied at once} -body {
+    faulty_run {if (running && T_TRIM > 0.0} {if (1'b0 && T_TRIM > 0.0}
+} -returnCodes error -match glob -result {*FAIL: just after 16 to 24*}
+
+test fault-5 {enable delays taken at 1.8 V alone} -body {
+    faulty_run {by_supply(T_ENABLE_1V62, T_ENABLE_1V80, T_ENABLE_1V98)} {T_ENABLE_1V80}
+} -returnCodes error -match glob -result {*FAIL: just before T_ENABLE at 1.62 V*}
+
+test fault-6 {TEMP defaulting to 0 C when unconnected} -body {
+    faulty_run {input  real  TEMP = 0.0 / 0.0} {input  real  TEMP = 0.0}
+} -returnCodes error -match glob -result {*FAIL: TEMP unconnected: SINK0*}
+
+test fault-7 {a tick chain that stops when a tick lands on its rounded time} -body {
+    faulty_run {pending > now + SLACK &&} {pending > now &&}
+} -returnCodes error -match glob -result {*FAIL: code 0: SINK0 gain*}
 
 file delete -force $scratch
 cleanupTests

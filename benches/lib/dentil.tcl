@@ -13,17 +13,22 @@ proc dentil::root {} {
     return $root
 }
 
-# kit inverters drive EN and the trim bits, as the sensor's registers would;
-# EN is the inverse of the node ENABLE, held low unless a bench drives it
-proc dentil::controls {code {enable low}} {
+# kit inverters drive EN, STBY and the trim bits, as the sensor's registers
+# would; EN is the inverse of the node ENABLE, held low unless a bench drives
+# it, STBY that of STANDBY, held high, and INPUTS maps a trim bit to a bench's
+# own node in place of its code
+proc dentil::controls {code {enable low} {standby high} {inputs {}}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code \"$code\" is not an integer from 0 to 31"
     }
     set lines [list "rlow low 0 1k" "rhigh high vdd 1k" \
         "xien $enable 0 0 vdd vdd en sky130_fd_sc_hd__inv_1" \
-        "xisb high 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1"]
+        "xisb $standby 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1"]
     for {set bit 0} {$bit < 5} {incr bit} {
         set input [expr {($code >> $bit) & 1 ? "low" : "high"}]
+        if {[dict exists $inputs $bit]} {
+            set input [dict get $inputs $bit]
+        }
         lappend lines "xit$bit $input 0 0 vdd vdd trim$bit sky130_fd_sc_hd__inv_1"
     }
     return $lines
@@ -31,7 +36,7 @@ proc dentil::controls {code {enable low}} {
 
 # a deck around BODY: the corner's models at TEMP, the cells, kit inverters on
 # EN and TRIM, eight column loads and the supply VDD (a source value)
-proc dentil::bench_deck {title temp supply code body control {enable low}} {
+proc dentil::bench_deck {title temp supply code body control {enable low} {standby high} {inputs {}}} {
     set root [root]
     set lines [list "* $title" [spice::header $temp]]
     lappend lines \
@@ -41,7 +46,7 @@ proc dentil::bench_deck {title temp supply code body control {enable low}} {
         ".include $root/ip/dentil.spice" \
         ".include $root/benches/columns.spice" \
         ".option num_threads=1 method=gear" "" \
-        "vsupply vdd 0 $supply" "vip vdd vddip 0" {*}[controls $code $enable] $body
+        "vsupply vdd 0 $supply" "vip vdd vddip 0" {*}[controls $code $enable $standby $inputs] $body
     for {set sink 0} {$sink < 8} {incr sink} {
         lappend lines "xcol$sink s$sink vdd g$sink column"
     }
