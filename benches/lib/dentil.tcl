@@ -13,10 +13,11 @@ proc dentil::root {} {
     return $root
 }
 
-# kit inverters drive EN, STBY and the trim bits, as the sensor's registers would
-# EN is the inverse of the node ENABLE and STBY the inverse of STANDBY, so
-# the IP runs with every sink on unless a bench drives them
-proc dentil::controls {code {enable low} {standby high}} {
+# kit inverters drive EN, STBY and the trim bits, as the sensor's registers
+# would; EN is the inverse of the node ENABLE, held low unless a bench drives
+# it, STBY that of STANDBY, held high, and INPUTS maps a trim bit to a bench's
+# own node in place of its code
+proc dentil::controls {code {enable low} {standby high} {inputs {}}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code \"$code\" is not an integer from 0 to 31"
     }
@@ -25,15 +26,18 @@ proc dentil::controls {code {enable low} {standby high}} {
         "xisb $standby 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1"]
     for {set bit 0} {$bit < 5} {incr bit} {
         set input [expr {($code >> $bit) & 1 ? "low" : "high"}]
+        if {[dict exists $inputs $bit]} {
+            set input [dict get $inputs $bit]
+        }
         lappend lines "xit$bit $input 0 0 vdd vdd trim$bit sky130_fd_sc_hd__inv_1"
     }
     return $lines
 }
 
 # a deck around BODY: the corner's models at TEMP, the cells, kit inverters on
-# EN, STBY and TRIM, column loads on the sinks in COLUMNS and the supply VDD
-# (a source value)
-proc dentil::bench_deck {title temp supply code body control {enable low} {standby high} {columns {0 1 2 3 4 5 6 7}}} {
+# EN, STBY and TRIM (INPUTS as controls takes it), column loads on the sinks in
+# COLUMNS and the supply VDD (a source value)
+proc dentil::bench_deck {title temp supply code body control {enable low} {standby high} {columns {0 1 2 3 4 5 6 7}} {inputs {}}} {
     set root [root]
     set lines [list "* $title" [spice::header $temp]]
     lappend lines \
@@ -43,7 +47,7 @@ proc dentil::bench_deck {title temp supply code body control {enable low} {stand
         ".include $root/ip/dentil.spice" \
         ".include $root/benches/columns.spice" \
         ".option num_threads=1 method=gear" "" \
-        "vsupply vdd 0 $supply" "vip vdd vddip 0" {*}[controls $code $enable $standby] $body
+        "vsupply vdd 0 $supply" "vip vdd vddip 0" {*}[controls $code $enable $standby $inputs] $body
     foreach sink $columns {
         if {![string is integer -strict $sink] || $sink < 0 || $sink > 7} {
             error "column \"$sink\" is not a sink from 0 to 7"
