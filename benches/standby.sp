@@ -1,4 +1,4 @@
-dentil trim_step: trim code changed while the IP runs, every sink sensed at its pin
+dentil standby: sinks switched off by STBY and woken, also after a start with STBY held high, code 16
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/dentil_core.spice
@@ -8,12 +8,16 @@ dentil trim_step: trim code changed while the IP runs, every sink sensed at its 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vip vdd vddip 0
 
-* standby from 60 us to 80 us
-vsb sb 0 pwl(0 {vdd} 60u {vdd} 60.005u 0 80u 0 80.005u {vdd})
+* STBY high through the supply ramp until 50 us, from 80 us to 100 us, and from 130 us to 200 us
+* EN low from 140 us to 160 us, so the IP also starts from EN with STBY high
+* both through kit inverters with 5 ns edges
+vstandby sb 0 pwl(0 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0 100u 0 100.005u {vdd} 130u {vdd} 130.005u 0 200u 0 200.005u {vdd})
+venable eb 0 pwl(0 0 140u 0 140.005u {vdd} 160u {vdd} 160.005u 0)
 rsb sb insb 1k
+reb eb ineb 1k
 rlow low 0 1k
 rhigh high vdd 1k
-xien low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+xien ineb 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xisb insb 0 0 vdd vdd stby sky130_fd_sc_hd__inv_1
 xit0 high 0 0 vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xit1 high 0 0 vdd vdd trim1 sky130_fd_sc_hd__inv_1
@@ -42,20 +46,83 @@ xcol5 s5 vdd g5 column
 xcol6 s6 vdd g6 column
 xcol7 s7 vdd g7 column
 
-.save i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7)
+.save i(vip) i(vpin0) i(vpin1) i(vpin2) i(vpin3) i(vpin4) i(vpin5) i(vpin6) i(vpin7)
 
-.save i(vpin0) i(vpin7) v(xdut.vgn) v(xdut.vcn) v(xdut.xbank.gn0) v(xdut.xbank.d0) v(xdut.xbank.n0) v(xdut.xbank.s0) i(vip)
 .control
-tran 5n 100u
-meas tran set0 avg i(vpin0) from=56u to=60u
-meas tran stb0 avg i(vpin0) from=76u to=80u
-meas tran pk0 max i(vpin0) from=80u to=100u
-meas tran fin0 avg i(vpin0) from=96u to=100u
-meas tran idd avg i(vip) from=76u to=80u
-let sink=i(vpin0)
-let out = abs(sink - fin0) gt 0.01*fin0
-let wake = vecmax(out*(time-80u)*(time ge 80u))*1e6
-print set0 stb0 pk0/fin0 fin0 wake idd
-wrdata wake.dat i(vpin0) v(xdut.xbank.gn0) v(xdut.vgn) v(xdut.vcn) v(xdut.xbank.d0) v(xdut.xbank.n0) v(xdut.xbank.s0)
+* steps of 5 ns at most, because the wake's spike at the pin lasts tens of ns
+tran 5n 215u
+
+* three wakes: after the start from the supply ramp at 50 us, from running at 100 us and after the start from EN at 200 us
+* settled value of each, averaged over the last 4 us before the next event
+let wakes = vector(3)
+let wakes[0] = 50u
+let wakes[1] = 100u
+let wakes[2] = 200u
+let ends = vector(3)
+let ends[0] = 80u
+let ends[1] = 130u
+let ends[2] = 215u
+
+let sink_na = 0
+let start_sink_na = 0
+let start_peak_na = 0
+let wake_us = 0
+let overshoot = 0
+let start_wake_us = 0
+let start_overshoot = 0
+let sink = 0
+while sink < 8
+  let current = i(vpin{$&sink})
+
+  * standby from running, the last 2 us before the wake
+  meas tran held avg i(vpin{$&sink}) from=98u to=100u
+  let sink_na = max(sink_na, abs(held) * 1e9)
+
+  * starts with STBY high, from the end of the ramp and from EN rising, each until its wake
+  * the peak is the cascode source charging from the column as VCN comes up, the last 10 us show the sink itself
+  meas tran ramp_off avg i(vpin{$&sink}) from=40u to=50u
+  meas tran enable_off avg i(vpin{$&sink}) from=190u to=200u
+  let start_sink_na = max(start_sink_na, max(abs(ramp_off), abs(enable_off)) * 1e9)
+  meas tran ramp_top max i(vpin{$&sink}) from=12u to=50u
+  meas tran ramp_bottom min i(vpin{$&sink}) from=12u to=50u
+  meas tran enable_top max i(vpin{$&sink}) from=160u to=200u
+  meas tran enable_bottom min i(vpin{$&sink}) from=160u to=200u
+  let start_peak_na = max(start_peak_na, max(max(abs(ramp_top), abs(ramp_bottom)), max(abs(enable_top), abs(enable_bottom))) * 1e9)
+
+  let wake = 0
+  while wake < 3
+    let from = wakes[wake]
+    let to = ends[wake]
+    let settle_from = to - 4u
+    meas tran settled avg i(vpin{$&sink}) from=$&settle_from to=$&to
+    meas tran peak max i(vpin{$&sink}) from=$&from to=$&to
+    let outside = abs(current - settled) gt 0.01 * abs(settled)
+    let last = vecmax(outside * (time - from) * (time ge from) * (time le to)) * 1e6
+    if wake = 1
+      let wake_us = max(wake_us, last)
+      let overshoot = max(overshoot, peak / settled)
+    else
+      let start_wake_us = max(start_wake_us, last)
+      let start_overshoot = max(start_overshoot, peak / settled)
+    end
+    let wake = wake + 1
+  end
+  let sink = sink + 1
+end
+
+meas tran held_ip avg i(vip) from=98u to=100u
+let idd_ua = abs(held_ip) * 1e6
+meas tran off_ip avg i(vip) from=155u to=160u
+let off_idd_na = abs(off_ip) * 1e9
+
+print sink_na
+print idd_ua
+print wake_us
+print overshoot
+print start_sink_na
+print start_peak_na
+print start_wake_us
+print start_overshoot
+print off_idd_na
 .endc
 .end
