@@ -112,8 +112,6 @@ end
 
 meas tran held_ip avg i(vip) from=98u to=100u
 let idd_ua = abs(held_ip) * 1e6
-meas tran off_ip avg i(vip) from=155u to=160u
-let off_idd_na = abs(off_ip) * 1e9
 
 print sink_na
 print idd_ua
@@ -123,6 +121,5 @@ print start_sink_na
 print start_peak_na
 print start_wake_us
 print start_overshoot
-print off_idd_na
 .endc
 .end

@@ -3,12 +3,13 @@
 * column sinks
 * sink w=9 l=18 at i_f near 7 (gm/i near 14 /v) with 162 um2 of gate, for a pair sigma near 0.55 %
 * cascode w=9 l=5 in moderate inversion, holding the current within 0.1 % down to 0.3 v at ss 0 c
-* drain switch w=1 l=0.5, about 2 kohm, 2 mv off the sink's 0.2 v
-* source switch w=8 l=0.15, about 100 ohm, 0.2 % of degeneration. l=0.15 leaks least here (4.5 pa at ff 85 c, 26 pa at l=0.5)
-* STBY opens both ends of the sink together, so its channel keeps the charge that it carries when running and
-* the gate does not move at the wake. the charge cap w=1 l=0.5 adds the 4 fc that the sink still lacks at entry.
-* the cascode source rises to about 0.45 v in standby, and its cap w=3 l=3 then holds the charge that the sink's
-* drain draws at the wake, which would otherwise come from the column as a spike of 1.2 to 1.5 times the current.
+* drain switch w=1 l=0.5, about 2 kohm, so 2 mv off the sink's 0.2 v
+* source switch w=8 l=0.15, about 100 ohm, so 0.2 % of degeneration. l=0.15 leaks least (4.5 pa at ff 85 c, 26 pa at l=0.5)
+* STBY opens both ends of the sink at once, so its channel keeps the charge that it carries when running, and
+* the gate barely moves at the wake. the cap w=1 l=0.5 on the source gives up about 4 fc as SON falls, which
+* brings that charge to within a 1 mv (ss) to 3 mv (ff) step of the gate.
+* the cascode source rises to 0.45 v to 0.55 v in standby, and its cap w=3 l=3 then holds the charge that the
+* sink's drain draws at the wake, which would otherwise come from the column as a spike of 1.2 to 1.5 times the current.
 xmn0 d0 GN0 s0 VSS sky130_fd_pr__nfet_01v8 w=9 l=18 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xsw0 n0 SON d0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xss0 s0 SON VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -59,7 +60,7 @@ xcn7 SINK7 VCN n7 VSS sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 p
 xcr7 VSS n7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * standby switch drive
-* the pull-up is limited by w=0.55 l=2 to a 20 ns (ff) to 50 ns (ss) rise, slow against the column's spike
+* the pull-up is limited by w=0.55 l=2 to a 30 ns (ff) to 50 ns (ss) rise, slow against the spike at the pin
 * but fast against the 0.5 us of the gate filters. the fall stays fast so that both ends open at once.
 xsp SON STBY SLOW VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsl SLOW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68
