@@ -62,7 +62,8 @@ xcr7 VSS n7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6
 * standby switch drive
 * the pull-up is limited by w=0.55 l=2 to a 30 ns (ff) to 50 ns (ss) rise, slow against the spike at the pin
 * but fast against the 0.5 us of the gate filters. the fall stays fast so that both ends open at once.
-xsp SON STBY SLOW VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pfet is l=0.5 because at l=0.15 it leaks 28 na at ff 85 c with STBY high.
+xsp SON STBY SLOW VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsl SLOW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xsn SON STBY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
