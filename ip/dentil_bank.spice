@@ -3,7 +3,7 @@
 * column sinks
 * sink w=9 l=18 at i_f near 7 (gm/i near 14 /v) with 162 um2 of gate, for a pair sigma near 0.55 %
 * cascode w=9 l=5 in moderate inversion, holding the current within 0.1 % down to 0.3 v at ss 0 c
-* drain switch w=1 l=0.5, about 2 kohm, so 2 mv off the sink's 0.2 v
+* drain switch w=1 l=0.5, about 3 kohm, so 3 mv off the sink's 0.22 v
 * source switch w=8 l=0.15, about 100 ohm, so 0.2 % of degeneration. l=0.15 leaks least (4.5 pa at ff 85 c, 26 pa at l=0.5)
 * STBY opens both ends of the sink at once, so its channel keeps the charge that it carries when running, and
 * the gate barely moves at the wake. the cap w=1 l=0.5 on the source gives up about 4 fc as SON falls, which
