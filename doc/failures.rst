@@ -298,3 +298,69 @@ were tried (the Crossings document gives their figures). None held the row
 change without taking the trim settling at 1.62 V close to its 5 us, so the
 miss is listed as open.
 
+
+Standby by a drain switch alone
+-------------------------------
+The first standby switch was one nfet (W 1 L 0.5) between each sink's drain
+and its cascode's source. In standby the sink then sat in triode with no drain
+voltage and a full channel, and at the wake its drain rose to 0.23 V, the
+channel pinched off and returned charge to its own gate, which sits behind the
+gate filter. The gate rose 65 mV and SINK0 reached 3.7 uA, back within 1% only
+after 2.18 us (``signoff sim signoff/dentil.toml standby --corner tt_1v80_27C
+--schematic``, first draft of the deck). A second switch at the sink's source
+opens both ends together, so the isolated channel keeps the charge that it
+carries while running.
+
+Source switch too resistive
+---------------------------
+With the source switch at W 2 L 0.5 the sinks carried about 1.8% less at every
+corner, and the model bench's supply slope rose from 0.15%/V to 1.17%/V,
+because the switch's resistance degenerated the sink and followed its gate
+drive, VDD. At W 8 L 0.15 the switch is about 105 ohm and costs 0.2%. L 0.15 was
+kept because it leaks least in this kit (4.5 pA at ff 85 C, against 26 pA at
+L 0.5).
+
+Wake too slow at ss, then a spike at the pin
+--------------------------------------------
+With both ends opened, the wake at ss took 1.06 us with an overshoot of 2.10,
+because the isolated sink kept slightly too little charge and its gate fell
+3.5 mV. A small nfet capacitor on the sink's source, driven by the switch
+signal, gives it about 4 fC as standby begins. The wake then showed a spike of
+2 uA to 3 uA at the pin, the sink's drain taking its charge from the column
+through the cascode, whose source had floated up to 0.5 V. A W 3 L 3 capacitor
+on the cascode source and a switch rise slowed to 30 ns to 50 ns removed it. A
+rise slowed further (an L 20 limiter) closed the source end long before the
+drain end and took the wake at ss to 1.61 us, so the limiter is L 2.
+
+Standby driver leaking with EN low
+----------------------------------
+The pull-up of the switch driver at L 0.15 leaked 28 nA at ff 85 C with STBY
+high and EN low, a quarter of the powered-down supply limit. At L 0.5 it leaks
+1.2 nA in the same case, and the ss wake went from 0.42 us to 0.65 us.
+
+Supply rejection above 100 kHz
+------------------------------
+The first ``psrr`` run read 33.7 dB at 1 kHz but 8.5 dB at 100 kHz and 6.1 dB at
+its least (tt, ``signoff sim signoff/dentil.toml psrr --corner tt_1v80_27C``).
+The filters' gate line VRG follows VDD up to about 100 kHz through its pfet and
+1.7 pF, and every filter couples it into its sink's gate through its gate
+capacitance (1.45% of the ripple on SINK0's gate at 100 kHz). VCP also lagged
+VDD by 1.7% at 100 kHz.
+
+Leakage under the solver's floor
+--------------------------------
+With ngspice's default gmin of 1e-12 S every SINK pin read about 1.5 pA more
+than its leakage, because gmin sits across every junction. The leakage bench
+sets gmin to 1e-15 S, which leaves a floor of about 2 fA, so its 0 C figures
+are at that floor. A gmin of 1e-18 S needed 2.5 minutes for the EN-low point at
+ss and fell back to a transient operating point.
+
+Model ticks
+-----------
+The model's supply kick and trim settling run on a chain of timed updates.
+Every evaluation first started a chain of its own, so a waveform grew to about
+3000 lines a microsecond, and then a tick time rounded to the picosecond ended
+the chain, so the kick froze after a ramp (``model_dip`` read 5.5% at ss in one
+run). The model now keeps one pending tick with 1 ps of slack, and it reads the
+trim pins directly, since a continuous assignment made it read the code one
+event late.
