@@ -23,11 +23,13 @@ Features
   gate and MOS capacitors on VGN and VCN.
 - Self-switching start-up with an enable pin, and power-down with every sink
   under 1 nA.
+- Standby pin that turns every sink off while the reference keeps running, and
+  brings the sinks back within 1% in under 1 us.
 - Supply 1.62 V to 1.98 V, temperature 0 C to 85 C.
 - 23.3 uA total supply current with the eight sinks at tt, 1.8 V, 27 C, of which
   15.3 uA is the IP's own (see Electrical characteristics).
-- No clock or register of its own. EN and the trim bits are CMOS levels from the
-  sensor's registers.
+- No clock or register of its own. EN, STBY and the trim bits are CMOS levels
+  from the sensor's registers.
 
 Block diagram
 -------------
@@ -42,12 +44,12 @@ Block diagram
    │ mirror, SCM pair,  │   │      │ copies steered to  │   │      │ NMOS sink, a gate │
    │ SBS pair           │   │      │ VGN or VSS, slew-  │   │      │ filter for each,  │
    └──────┬─────────────┘   │      │ limited drivers,   │   │      │ VGN and VCN       │
-          │ GMI             │      │ NMOS master of 5   │   │      │ capacitors        │
-          │                 │      │ cells, VCN diodes  │   │      └───────────────────┘
-          │                 │      └─────────▲──────────┘   │
-   ┌──────┴─────────────┐   │           TRIM0..TRIM4        │
-   │ start-up           ├───┘ injection on VGP, VCP         │
-   │ pull-up, sense,    ├───────────────────────────────────┘
+          │ GMI             │      │ NMOS master of 5   │   │      │ capacitors, and   │
+          │                 │      │ cells, VCN diodes  │   │      │ standby switches  │
+          │                 │      └─────────▲──────────┘   │      └─────────▲─────────┘
+   ┌──────┴─────────────┐   │           TRIM0..TRIM4        │                │
+   │ start-up           ├───┘ injection on VGP, VCP         │                │
+   │ pull-up, sense,    ├───────────────────────────────────┘                STBY
    │ injectors, hold    │   hold of VGN, power-down of VGN and VCN
    └──────▲─────────────┘
           │
@@ -133,19 +135,43 @@ capacitance. The bank therefore takes VDD as well as VSS. An 11 pF capacitor
 (nfet W 80 L 20) sits on VGN, and 18 pF (eight nfet W 15 L 20) on VCN, which
 holds the charge that the cascodes return to VCN as their columns rise again.
 
+Standby
+~~~~~~~
+
+STBY high turns the eight sinks off while the core, the trim and both gate
+lines keep running. Each sink is isolated at both ends. A switch at its drain
+(nfet W 1 L 0.5) sits between the sink and its cascode's source, and a switch
+at its source (nfet W 8 L 0.15, about 100 ohm) connects it to VSS. Both are
+driven by SON, the inverse of STBY, from an inverter in the bank, and both open
+together, so the isolated sink keeps the channel charge that it carries while
+running and its gate barely moves at the wake. VGN, VCN, VRG and the gate
+filters are never switched, so standby leaves the lines that set the current
+where they were.
+
+In the present bank a W 1 L 0.5 nfet capacitor on each sink's source, driven by
+SON, gives the sink about 4 fC as standby begins, because the isolated channel
+would otherwise keep slightly too little charge and the gate would dip at the
+wake. A W 3 L 3 capacitor on each cascode source supplies the charge that the
+sink's drain draws at the wake, which would otherwise come from the column as a
+spike at the pin. The inverter's pull-up is limited by a pfet of W 0.55 L 2, so
+SON rises in 30 ns to 50 ns, slow against a spike at the pin but fast against
+the gate filters, while its fall stays fast so that both ends open at once. The
+source switch degenerates the sink by about 0.2% of its current. The inverter's
+pfet is L 0.5, because at L 0.15 it leaked with STBY high and EN low.
+
 Ports
 -----
 
 The subcircuit is ``dentil`` in ``ip/dentil.spice``, with this port order::
 
-    .subckt dentil VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SINK0 SINK1 SINK2 SINK3 SINK4 SINK5 SINK6 SINK7
+    .subckt dentil VDD VSS EN STBY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SINK0 SINK1 SINK2 SINK3 SINK4 SINK5 SINK6 SINK7
 
 It instantiates ``dentil_core`` (``ip/dentil_core.spice``) and the leaves
 ``dentil_startup``, ``dentil_trim`` and ``dentil_bank``, and ``dentil_core``
 instantiates ``dentil_scm`` and ``dentil_mirror``. Each leaf is in a file of its
 own name in ``ip/``, and a deck includes all seven files, as the benches do.
-The bank's port order is ``dentil_bank VDD VSS VGN VCN SINK0 .. SINK7``, with
-VDD for its filter gate line.
+The bank's port order is ``dentil_bank VDD VSS VGN VCN STBY SINK0 .. SINK7``,
+with VDD for its filter gate line and its standby inverter.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +193,11 @@ VDD for its filter gate line.
      - input
      - VSS or VDD, static
      - high runs the reference, low powers it down with every sink off
+   * - STBY
+     - input
+     - VSS or VDD
+     - low for normal operation, high turns every sink off while the reference
+       keeps running (standby), EN low overrides it
    * - TRIM0..TRIM4
      - input
      - VSS or VDD
@@ -179,7 +210,8 @@ VDD for its filter gate line.
 
 The internal lines VGP, VCP, GMI, VGN, VCN and STU keep their names in the
 netlist for probing (``v(xdut.vgn)`` for an instance ``xdut``). The filter gate
-line is ``v(xdut.xbank.vrg)``.
+line is ``v(xdut.xbank.vrg)`` and the standby switch drive
+``v(xdut.xbank.son)``.
 
 Operating conditions
 --------------------
@@ -208,22 +240,23 @@ Operating conditions
      - 1.5
      - V
      - each sink
-   * - EN, TRIM0..TRIM4 low
+   * - EN, STBY, TRIM0..TRIM4 low
      - 0
      -
      - V
      - VSS
-   * - EN, TRIM0..TRIM4 high
+   * - EN, STBY, TRIM0..TRIM4 high
      -
      - VDD
      - V
      - the IP's VDD
 
-EN and the trim bits are CMOS levels from the sensor's registers. In the
+EN, STBY and the trim bits are CMOS levels from the sensor's registers. In the
 benches they are driven by ``sky130_fd_sc_hd__inv_1`` of the PDK, on the IP's
 supply. The trim code is held constant through each run except in the
-``trim_step`` bench, which changes it while the IP runs (see Integration). All
-benches start with a ramp of VDD from 0 V in 10 us.
+``trim_step`` bench, which changes it while the IP runs (see Integration).
+STBY is held low except in the ``standby``, ``leakage`` and ``model`` benches.
+All benches start with a ramp of VDD from 0 V in 10 us.
 
 Electrical characteristics
 --------------------------
@@ -257,6 +290,31 @@ The figures in the tables below name the run that made them, by key:
      - ``signoff run signoff/crossings/crossings.toml`` (``make crossings``),
        same commit
      - schematic
+   * - STB
+     - ``signoff sim signoff/dentil.toml standby --samples 0 -j 2``, and
+       ``signoff sim`` of the ``compliance``, ``function`` and
+       ``column_step`` benches, on commit 8d70df4
+     - extracted core as in run CI, with the present standby switches
+   * - FIG
+     - ``signoff sim signoff/dentil.toml noise psrr output --corner
+       tt_1v80_27C,ss_1v62_0C,ff_1v98_85C --samples 0 -j 2``, and ``signoff
+       sim`` of the ``leakage`` bench, on commit 8c943f1
+     - extracted core as in run CI, with the first-cut standby switch
+   * - PLT
+     - ``make plots`` on commit 8c943f1
+     - extracted core as in run CI, with the first-cut standby switch
+   * - MOD
+     - ``tclsh model/make_corners.tcl 2`` on commit 8b51be8, which runs
+       ``signoff sim signoff/dentil.toml model --corner CORNER --samples 0 -j
+       1`` at each corner
+     - the model against the extracted core of commit 17577e8, with the
+       first-cut standby switch
+
+Commit 4bb7867 of runs CI, SCM, TRM, SCH and XNG predates the STBY pin. Runs
+STB, FIG, PLT and MOD are later, each on the circuit that it names, and were
+not made as one CI run. The first-cut standby switch lowered the sink current
+by about 2% and steepened its supply law, and the present switch costs about
+0.2%.
 
 The corners are tt 1.8 V 27 C (``tt_1v80_27C``), ss 1.62 V 0 C
 (``ss_1v62_0C``) and ff 1.98 V 85 C (``ff_1v98_85C``), each with the supply and
@@ -364,13 +422,13 @@ row is marked so.
      - extracted core, CI
    * - Compliance, current change as SINK0 sweeps 0.4 V to 1.5 V
      - code 16, SINK0 driven through 1 kohm
-     - 0.042
+     - 0.0436
      -
-     - 0.042
+     - 0.0436
      - %
      - 1
      - ss
-     - extracted core, CI
+     - extracted core, STB
    * - Spread of the eight sinks across column levels
      - code 16, the corner's supply and temperature
      - 0.010
@@ -450,13 +508,13 @@ row is marked so.
    * - Row change, largest excursion of SINK0 from its settled current
      - columns 1 to 7 step from 1.5 V to 0.9 V in 10 ns and back, SINK0 at its
        pin
-     - 1.75
-     - 2.25
-     - 2.73
+     - 2.60
+     - 3.16
+     - 3.81
      - %
      - 5 (project)
      - all three
-     - extracted core, CI
+     - extracted core, STB
    * - Row change, settling of SINK0 within 1% after each step
      - as above
      - 0.035
@@ -520,15 +578,99 @@ row is marked so.
      - 0.9
      - all three
      - extracted core, CI
+   * - Sink current in standby, largest sink
+     - STBY high for 20 us while running, mean over its last 2 us
+     - 0.172
+     - 0.192
+     - 0.240
+     - nA
+     - 1 (project)
+     - all three
+     - extracted core, STB
+   * - Wake, every sink back within 1% of its settled value
+     - from STBY falling after 20 us of standby while running
+     - 0.126
+     - 0.126
+     - 0.650
+     - us
+     - 1 (project)
+     - all three
+     - extracted core, STB
+   * - Wake, peak sink current over its settled value
+     - as above
+     - 1.0010
+     - 1.0016
+     - 1.0016
+     -
+     - 1.1 (project)
+     - all three
+     - extracted core, STB
+   * - Supply current of the IP in standby
+     - STBY high while running, mean over the last 2 us
+     - 15.05
+     - 15.30
+     - 15.86
+     - uA
+     - printed
+     - all three
+     - extracted core, STB
+   * - Sink current after a start with STBY high, largest sink
+     - start from the supply ramp or from EN with STBY high, mean over the
+       10 us before the wake
+     - 0.162
+     - 0.162
+     - 0.229
+     - nA
+     - 1 (project)
+     - all three
+     - extracted core, STB
+   * - Peak sink current during a start with STBY high
+     - as above, from the end of the ramp or the rise of EN to the wake
+     - 2.94
+     - 3.22
+     - 3.71
+     - nA
+     - printed
+     - all three
+     - extracted core, STB
+   * - Wake after a start with STBY high, every sink back within 1%
+     - as above
+     - 2.20
+     - 2.37
+     - 3.58
+     - us
+     - 1 (project, stretch), not met
+     - all three
+     - extracted core, STB
    * - Model against transistors, trimmed sink current
      - 1.8 V, 10 C to 80 C, the code of the trim procedure, worst sink
-     - 0.100
+     - 0.073
+     - 0.073
      - 0.101
-     - 0.102
      - %
      - 2
      - all three
-     - model against the extracted core, CI
+     - model against the extracted core, MOD
+   * - Model against transistors, start and wake delays
+     - start from the supply and from EN, wake from standby, 1.62 V and
+       1.98 V, worst sink
+     - 0.043
+     - 0.043
+     - 0.070
+     - %
+     - 10 (project)
+     - all three
+     - model against the extracted core, MOD
+   * - Model against transistors through a supply dip
+     - 1.8 V to 1.5 V for 20 us with 1 us edges, every sink, leaving out the
+       first microsecond after each edge
+     - 1.09
+     - 1.26
+     - 1.75
+     - %
+     - 2 (project)
+     - all three
+     - model against the extracted core, MOD
 
 The specification sets the compliance row at ss and 0 C only, and the supply
 current at tt only. The ss and ff figures of the supply current, the sink
@@ -536,27 +678,165 @@ current at code 16 and the current of the IP alone are printed by the same
 ``function`` bench and gate nothing. The drift runs at 0, 10, 20, 27, 40, 50,
 60, 70 and 85 C, with the code that the trim procedure returns at 27 C. The line
 bench ramps the supply from 1.62 V to 1.98 V over 500 us at each corner's
-process and temperature. The code changes and the row change are described
-under Integration.
+process and temperature. The code changes, the row change and standby are
+described under Integration.
+
+The plots below are drawn by ``make plots`` in run PLT, from ``signoff sim`` of
+the bench named in each caption at the three corners. That run carried the
+first-cut standby switch, so its sink currents lie about 2% low and its supply
+curves are steeper than the line row of run CI.
 
 .. figure:: plot_temperature.png
 
    Trimmed sink current, mean of eight, against temperature at 1.8 V at the
    three process corners. Points are the extracted core and lines the model,
-   with the model's fitting temperatures filled. Drawn by ``make plots`` from
-   ``signoff sim signoff/dentil.toml model`` at each corner.
+   with the model's fitting temperatures filled. Bench ``model``.
 
 .. figure:: plot_supply.png
 
-   SINK0 current against supply from 1.62 V to 1.98 V at code 16, each process
-   corner at its temperature, extracted core. Drawn by ``make plots`` from
-   ``signoff sim signoff/dentil.toml line`` at each corner.
+   Change of the SINK0 current from its value at 1.8 V, in percent, against
+   supply from 1.62 V to 1.98 V at code 16, each process corner at its
+   temperature, extracted core. Bench ``line``.
 
 .. figure:: plot_compliance.png
 
-   SINK0 current against its node voltage from 0.4 V to 1.5 V at code 16 at
-   the three corners, extracted core. Drawn by ``make plots`` from
-   ``signoff sim signoff/dentil.toml compliance`` at each corner.
+   Change of the SINK0 current from its value at a node voltage of 1.0 V, in
+   percent, as the node sweeps 0.4 V to 1.5 V at code 16 at the three corners,
+   extracted core. Bench ``compliance``.
+
+Noise, supply rejection and the SINK pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are printed at every corner and judged by no limit. They come
+from run FIG, each corner at its own supply and temperature, at code 16 with
+the sinks on their column loads except where a pin is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure, run FIG
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, 0 C
+     - ff, 1.98 V, 85 C
+   * - SINK0 noise density at 1 kHz (pA/rtHz)
+     - 5.15
+     - 5.45
+     - 4.80
+   * - SINK0 noise density at 100 kHz (pA/rtHz)
+     - 1.97
+     - 2.08
+     - 1.92
+   * - SINK0 noise, 1 kHz to 1 MHz, rms (nA)
+     - 1.290
+     - 1.294
+     - 1.287
+   * - SINK0 noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
+     - 0.129
+     - 0.129
+     - 0.129
+   * - Row noise density at 1 kHz (pA/rtHz)
+     - 4.95
+     - 5.18
+     - 4.60
+   * - Row noise density at 100 kHz (pA/rtHz)
+     - 1.63
+     - 1.57
+     - 1.61
+   * - Row noise, 1 kHz to 1 MHz, rms (nA)
+     - 0.857
+     - 0.819
+     - 0.850
+   * - Row noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
+     - 0.0857
+     - 0.0819
+     - 0.0850
+   * - Supply rejection at 1 kHz (dB)
+     - 33.7
+     - 30.9
+     - 35.5
+   * - Supply rejection at 100 kHz (dB)
+     - 8.55
+     - 7.94
+     - 8.93
+   * - Supply rejection at 1 MHz (dB)
+     - 10.2
+     - 13.3
+     - 9.66
+   * - Least supply rejection, 1 kHz to 1 MHz (dB)
+     - 6.09
+     - 6.63
+     - 6.18
+   * - SINK0 output resistance at 0.4 V (Mohm)
+     - 790
+     - 1032
+     - 345
+   * - SINK0 output capacitance at 0.4 V (fF)
+     - 43.5
+     - 39.2
+     - 74.3
+   * - SINK0 output resistance at 1.5 V (Mohm)
+     - 2539
+     - 2570
+     - 2707
+   * - SINK0 output capacitance at 1.5 V (fF)
+     - 7.12
+     - 8.17
+     - 6.46
+
+The noise is that of SINK0, sensed through a noiseless current-controlled
+source. The ``.noise`` run takes its operating point from a transient start,
+written as ``.nodeset``, and fails when that point lies more than 2% from the
+transient's sink current. It runs the Sparse solver, because KLU breaks
+``.noise``. The row noise is the part that every pair of sinks shares, which a
+sensor sees as noise along a row. With S_sum the noise density of the sum of
+the eight sinks and S_single that of one sink, both in A^2/Hz, the shared part
+is C = (S_sum - 8 S_single) / 56, and the table gives its square root. As a
+check at tt on the same commit, outside the bench, the noise of VGN at 1 kHz
+times the sink's transconductance gave 4.98 pA/rtHz, against 4.95 pA/rtHz from
+the sum.
+
+The supply rejection is 20 log10 of (dVDD / VDD) over (dI / I) at SINK0, from
+an AC ripple on VDD, with the operating point taken as for the noise. The
+column gate of SINK0 is fixed at 1.3 V, so its pin holds still and the figure
+is the IP's own. The rejection is poor at 100 kHz and above. The filters' gate
+line VRG follows VDD up to about 100 kHz through its pfet and couples into the
+sink gates through the filters' gate capacitance, and VCP lags VDD.
+
+For the output figures SINK0 is held at 0.4 V or 1.5 V by a source and the
+other seven sinks stay on their column loads. With Y the admittance into the
+pin at 1 kHz, the resistance is 1 / Re(Y) and the capacitance Im(Y) / omega.
+
+Leakage
+~~~~~~~
+
+The ``leakage`` bench holds every SINK pin at 1.5 V, the top of its range, and
+prints the largest sink current from a DC operating point. It runs once with EN
+low and once with STBY high and EN high, each at 0 C and 85 C at every process
+corner and its supply. It sets gmin to 1e-15 S, so about 2 fA of each figure is
+the solver's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Largest sink leakage, run FIG, 0 C / 85 C (pA)
+     - tt, 1.8 V
+     - ss, 1.62 V
+     - ff, 1.98 V
+   * - EN low
+     - 0.0033 / 9.27
+     - 0.0022 / 8.14
+     - 0.0032 / 10.70
+   * - STBY high, EN high
+     - 0.0110 / 10.57
+     - 0.0074 / 9.73
+     - 0.0177 / 11.89
+
+The leakage of an off sink rises from a few femtoamperes at 0 C, close to the
+solver's floor, to about 10 pA at 85 C, 0.001% of the sink current. With STBY
+high it is 1.2 pA to 1.6 pA above the EN-low figure at 85 C. The STBY-high
+figures were measured with the first-cut standby switch.
 
 Trim
 ----
@@ -653,12 +933,62 @@ Over the 20 mismatch samples at each of the three process corners the measured
 current lay between 0.949 uA and 1.059 uA, the codes returned were 14 to 18,
 and the worst trimmed sink was 0.37% to 2.30% from 1.00 uA.
 
+The ``codes`` bench simulates the whole IP at a spread of codes, and ``make
+plots`` runs it at 1.8 V and 27 C at each process corner for the plot below.
+The figures are the mean of the eight sinks in run PLT, whose first-cut standby
+switch lowered the current by about 2%. The present switch costs about 0.2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Code
+     - tt, run PLT (uA)
+     - ss, run PLT (uA)
+     - ff, run PLT (uA)
+   * - 0
+     - 0.590
+     - 0.582
+     - 0.599
+   * - 4
+     - 0.688
+     - 0.678
+     - 0.697
+   * - 8
+     - 0.785
+     - 0.774
+     - 0.796
+   * - 12
+     - 0.882
+     - 0.869
+     - 0.894
+   * - 16
+     - 0.979
+     - 0.964
+     - 0.993
+   * - 20
+     - 1.075
+     - 1.060
+     - 1.091
+   * - 24
+     - 1.172
+     - 1.155
+     - 1.189
+   * - 28
+     - 1.268
+     - 1.249
+     - 1.286
+   * - 31
+     - 1.340
+     - 1.320
+     - 1.359
+
 .. figure:: plot_trim.png
 
-   Sink current against trim code at tt, 1.8 V, 27 C. The points are the trim
-   table's gains times the untrimmed current of ``signoff sim
-   signoff/dentil.toml trim --corner tt_1v80_27C`` (extracted core), drawn by
-   ``make plots``, and not a simulation of each code.
+   Mean sink current against trim code at 1.8 V and 27 C at the three process
+   corners, extracted core. The points are simulated codes (bench ``codes``,
+   run PLT), and each dashed line is the trim table's gains times that
+   corner's own code-16 current.
 
 Start-up and enable
 -------------------
@@ -792,7 +1122,7 @@ else.
 
    SINK0 current and VDD through the 10 us ramp to 1.62 V (left), and SINK0
    current and EN after EN is raised at 350 us (right), at the three corners,
-   extracted core. Drawn by ``make plots`` from ``signoff sim
+   extracted core. Drawn by ``make plots`` in run PLT from ``signoff sim
    signoff/dentil.toml startup`` at each corner.
 
 Model
@@ -814,10 +1144,13 @@ ports.
      - supply in V
    * - TEMP
      - input real
-     - temperature in C
+     - temperature in C, must be connected
    * - EN
      - input logic
      - enable
+   * - STBY
+     - input logic
+     - standby
    * - TRIM0..TRIM4
      - input logic
      - trim code, TRIM4 is the MSB
@@ -831,6 +1164,8 @@ ports.
 
    * - Parameter
      - Meaning
+   * - CORNER
+     - coefficient set, ``"tt"`` (default), ``"ss"`` or ``"ff"``
    * - I_UNTRIMMED
      - sink current at code 16, 27 C and 1.8 V (A)
    * - TEMP_EXPONENT
@@ -838,104 +1173,186 @@ ports.
    * - TEMP_CURVATURE
      - change of that exponent per unit of ln(T / 300.15 K)
    * - SUPPLY_SLOPE
-     - relative change of the current per volt about 1.8 V
+     - relative change of the current per volt about 1.8 V (1/V)
+   * - SUPPLY_KICK
+     - relative change of the current per volt of fast supply change (1/V)
+   * - T_KICK
+     - time constant over which the kick decays (s)
    * - I_OFF
      - sink current while the core is off (A)
-   * - T_SUPPLY
-     - delay from VDD reaching VDD_MIN to the sinks within 2% (s)
-   * - T_ENABLE
+   * - I_STANDBY
+     - sink current in standby (A)
+   * - VDD_OFF
+     - falling supply below which the core stops (V)
+   * - VDD_ON
+     - rising supply above which the core may start (V)
+   * - T_SUPPLY_1V62, T_SUPPLY_1V80, T_SUPPLY_1V98
+     - delay from the supply passing VDD_ON to the sinks within 2%, at
+       1.62 V, 1.8 V and 1.98 V (s)
+   * - T_ENABLE_1V62, T_ENABLE_1V80, T_ENABLE_1V98
      - delay from EN rising on a good supply to the sinks within 2% (s)
-   * - VDD_MIN
-     - least supply of the operating range (V)
+   * - T_WAKE_1V62, T_WAKE_1V80, T_WAKE_1V98
+     - delay from STBY falling to the sinks within 1% (s)
+   * - T_TRIM
+     - time constant of a code change while running (s)
 
-With r = (TEMP + 273.15) / 300.15, a running IP gives every sink
+With r = (TEMP + 273.15) / 300.15, a running IP with STBY low gives every sink
 
 .. code-block:: text
 
     I = I_UNTRIMMED * r^(TEMP_EXPONENT + TEMP_CURVATURE * ln r)
         * (1 + SUPPLY_SLOPE * (VDD - 1.8))
-        * g(code) / g(16)
+        * (1 + SUPPLY_KICK * (VDD - VDD_SLOW))
+        * g
 
-where g is the trim table, typed into ``model/dentil_gains.svh`` from
-``trim/table.tcl`` by ``model/make_gains.tcl``. The sinks carry I_OFF while EN
-is low, while VDD is below VDD_MIN, and until T_SUPPLY after the supply comes up
-with EN high, or T_ENABLE after EN rises on a good supply. Any change of EN or
-of the supply's state restarts that count. An EN that is neither 0 nor 1, or an
-unknown trim bit while running, gives NaN on all sinks. The model has no
-mismatch between sinks and no dependence on the SINK node voltage.
+where VDD_SLOW is the supply low-passed with the time constant T_KICK, and g
+is the gain of the code over code 16 from the trim table, typed into
+``model/dentil_gains.svh`` from ``trim/table.tcl`` by ``model/make_gains.tcl``
+(``make table`` runs both). After a code change while running, g moves to the
+new gain to first order with the time constant T_TRIM. The kick term carries
+the sinks' response to a fast change of the supply, which on the 1 us edges of
+a dip is far larger than the static supply slope. It is held at zero while the
+core is off, because a start from a ramp shows no kick.
 
-The power of T is the law of the specific current, mu phi_t^2, whose exponent
-runs slowly with temperature because the inversion levels of the mirrors move
-with the thresholds. Over 0 C to 85 C it follows the transistors to about 0.1%,
-where a single power of T through 27 C and 85 C would miss by about 1% at 0 C.
+The temperature law is an empirical fit. ln I is quadratic in ln r through the
+untrimmed sinks at 0 C, 27 C and 85 C, and over 0 C to 85 C it follows the
+transistors to about 0.1% (row ``model_agreement``).
 
-The coefficients are measured by the ``model`` bench (``benches/model.tcl``) on
-the extracted core at each corner: the temperature law from the untrimmed sinks
-at 0, 27 and 85 C, the supply slope from 1.62 V and 1.98 V at 27 C, and the off
-current and the two delays from a 10 us supply ramp to 1.8 V with EN low from
-200 us to 300 us, at the corner's temperature. T_SUPPLY is the settling time
-after the ramp less the 9 us that the ramp takes to reach 1.62 V. The bench
-writes the coefficients to ``model.params`` in its run folder, runs the model in
-Icarus with them at the code that the trim procedure returns, and compares its
-sinks with the transistors' at 10, 20, 40, 50, 60, 70 and 80 C, which are not
-fitting points. The figures below are from run CI (``signoff run
-signoff/dentil.toml``, row ``model_agreement``, at 1.8 V).
+The core stops when VDD falls below VDD_OFF, and it may start again only once
+VDD rises above VDD_ON. With EN high it runs T_SUPPLY after the supply passes
+VDD_ON, or T_ENABLE after EN rises on a good supply, and the sinks carry I_OFF
+until then and while EN is low. A change of EN or a loss of the supply during
+that count restarts it. STBY high drops a running IP's sinks to I_STANDBY, and
+STBY falling brings them back after T_WAKE. EN low overrides STBY. The three
+delays each have values at 1.62 V, 1.8 V and 1.98 V, interpolated linearly in
+VDD and held outside that range. An unknown EN, or an unknown STBY or trim bit
+while running, gives NaN on every sink. An unconnected TEMP is an error. It
+reads NaN, every sink is NaN, and the model prints ``$error`` once. The model
+has no mismatch between sinks and no dependence on the SINK node voltage.
+
+The coefficients of the three corners are in ``model/dentil_corners.svh``, a
+generated file that names its generator. ``make model-params`` runs
+``model/make_corners.tcl``, which runs the ``model`` bench at tt, ss and ff and
+writes the file. CORNER selects a set, the parameter defaults are the tt set,
+and any other CORNER stops the model at time zero. Each parameter can still be
+overridden on its own. The model includes its two header files relative to
+itself, so it compiles from any folder, and the flag ``-grelative-include`` is
+required::
+
+    iverilog -g2012 -grelative-include -o sim.vvp PATH/model/dentil.sv top.sv
+
+The ``model`` bench (``benches/model.tcl``) measures the coefficients on the
+extracted core at the corner's process and temperature:
+
+- the temperature law from the untrimmed sinks at 0 C, 27 C and 85 C, and the
+  supply slope from 1.62 V and 1.98 V at 27 C;
+- VDD_OFF and VDD_ON from a supply sweep from 1.4 V down to 0.6 V and back at
+  1 mV/us, where the mean sink crosses half its settled value;
+- at 1.62 V, 1.8 V and 1.98 V, from one run each with a 10 us ramp, STBY high
+  from 60 us to 70 us and EN low from 80 us to 90 us, the three delays,
+  I_STANDBY and I_OFF;
+- at 1.8 V, T_TRIM from a code change from 16 to 24 and back, and the kick from
+  a 20 us step to 1.62 V with 1 us edges.
+
+The bench writes them to ``model.params`` in its run folder, runs the model in
+Icarus through the same events, and prints three rows. ``model_agreement``
+compares the trimmed sinks at 10, 20, 40, 50, 60, 70 and 80 C, which are not
+fitting points, at the code that the trim procedure returns (2%).
+``model_timing`` compares the start from the supply and from EN and the wake at
+1.62 V and 1.98 V (10%). These delays are measured at the same supplies, so the
+row checks how the model applies them, and not its interpolation between them.
+``model_dip`` compares every transistor sink with the model while the supply
+dips from 1.8 V to 1.5 V for 20 us with 1 us edges, leaving out the first
+microsecond after each edge (2%). The figures of the three rows are in the
+electrical characteristics (run MOD).
+
+The coefficients below are those of run MOD. TEMP_EXPONENT and TEMP_CURVATURE
+are read from the ``model/dentil_corners.svh`` that this run wrote.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Coefficient
-     - ss, 0 C
+   * - Coefficient, run MOD
      - tt, 27 C
+     - ss, 0 C
      - ff, 85 C
    * - I_UNTRIMMED (uA)
-     - 0.98323
-     - 0.99677
-     - 1.0102
+     - 0.9786
+     - 0.9645
+     - 0.9926
    * - TEMP_EXPONENT
-     - 0.0249
-     - 0.0217
-     - 0.0185
+     - 0.00976
+     - 0.0124
+     - 0.00715
    * - TEMP_CURVATURE
-     - 0.458
-     - 0.458
-     - 0.458
+     - 0.448
+     - 0.448
+     - 0.448
    * - SUPPLY_SLOPE (%/V)
-     - 0.145
-     - 0.152
-     - 0.160
+     - 1.17
+     - 1.24
+     - 1.11
+   * - SUPPLY_KICK (1/V)
+     - 0.227
+     - 0.237
+     - 0.203
+   * - T_KICK (us)
+     - 2.06
+     - 2.18
+     - 2.07
    * - I_OFF (nA)
-     - 0.33
-     - 0.36
-     - 0.42
-   * - T_SUPPLY (us)
-     - 15.6
-     - 14.3
-     - 12.8
-   * - T_ENABLE (us)
-     - 16.3
-     - 15.1
-     - 13.7
-   * - Code of the trim procedure
-     - 17
-     - 16
-     - 16
-   * - Model against transistors, worst sink, 10 C to 80 C (%)
-     - 0.100
-     - 0.101
-     - 0.102
+     - 0.53
+     - 0.32
+     - 0.76
+   * - I_STANDBY (nA)
+     - 0.29
+     - 0.28
+     - 0.32
+   * - VDD_OFF (V)
+     - 1.032
+     - 1.060
+     - 0.966
+   * - VDD_ON (V)
+     - 1.188
+     - 1.260
+     - 1.053
+   * - T_SUPPLY at 1.62 V, 1.8 V, 1.98 V (us)
+     - 21.4, 16.7, 14.3
+     - 23.9, 17.6, 14.6
+     - 19.0, 15.9, 14.2
+   * - T_ENABLE at 1.62 V, 1.8 V, 1.98 V (us)
+     - 20.2, 14.9, 12.0
+     - 23.0, 16.2, 12.7
+     - 17.3, 13.6, 11.4
+   * - T_WAKE at 1.62 V, 1.8 V, 1.98 V (us)
+     - 0.80, 0.57, 0.44
+     - 1.04, 0.57, 0.46
+     - 0.76, 0.58, 0.47
+   * - T_TRIM (us)
+     - 0.95
+     - 0.99
+     - 0.97
 
-The model's parameter defaults are the tt column. The model follows the
-supply law only inside the operating range, and it carries neither the sinks'
-mismatch nor the small current that the sinks draw while the supply ramps
-through 0.5 V to 1.3 V (about 0.14 uA, see Start-up and enable). A code change
-while running sets the new current at once, without the move of about 1 us and
-the excursions of the transistors (see Integration). The
-self-checking testbench ``model/dentil_tb.sv``, run by ``make test``, checks the
-off current, the gain of every code against the trim table, the temperature and
-supply laws, both delays and their restart, and NaN on an unknown EN or trim
-bit.
+The parameters themselves are in A, s, V and 1/V. Run MOD used the first-cut
+standby switch, which lowered the current by about 2% and raised the supply
+slope, and these coefficients will be regenerated on the final circuit.
+
+The model follows the supply law only inside the operating range, and it
+carries neither the sinks' mismatch nor the small current that the sinks draw
+while the supply ramps through 0.5 V to 1.3 V (about 0.14 uA, see Start-up and
+enable). A wake in the model is a step after T_WAKE. After a start with STBY
+high the model wakes after the same T_WAKE, while the transistors take longer
+(see Standby under Integration). The self-checking testbench
+``model/dentil_tb.sv``, run by ``tests/model.test`` in ``make test``, checks
+the off current, the gain of every code against the trim table, the temperature
+and supply laws with the kick, the first-order trim settling, the delays by
+supply and their restart, the hysteresis, standby and the wake, EN low over
+STBY, and NaN on an unknown EN, STBY or trim bit and on an unconnected TEMP.
+``tests/model.test`` also checks that the defaults equal the tt set of the
+corners file, that CORNER selects the other sets, that the corners file is what
+its generator writes, and that the model compiles from another folder with the
+command above.
 
 Layout
 ------
@@ -1069,28 +1486,34 @@ lowest column node (SINK0) settled at 0.498 V (ss), 0.533 V (tt) and 0.581 V
 Compliance
 ~~~~~~~~~~
 
-Each sink holds its current within 0.042% as its node sweeps 0.4 V to 1.5 V
-at ss, 1.62 V, 0 C (run CI), and within 0.044% at tt and 0.049% at ff
-(``signoff sim signoff/dentil.toml compliance --corner CORNER``, extracted
-core, run by ``make plots``). The column's pixel source follower must leave at
-least 0.4 V on the SINK node at the lowest pixel level. Below 0.4 V the current
-is not specified, and the only simulation there is the row change below.
+Each sink holds its current within 0.0436% as its node sweeps 0.4 V to 1.5 V at
+ss, 1.62 V, 0 C (run STB). Before the STBY pin it held within 0.042% there, and
+within 0.044% at tt and 0.049% at ff (``signoff sim signoff/dentil.toml
+compliance --corner CORNER``, extracted core, run by ``make plots`` before the
+STBY pin). The column's pixel source follower must leave at least 0.4 V on the
+SINK node at the lowest pixel level. Below 0.4 V the current is not specified,
+and the only simulation there is the row change below.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-The IP draws 15.3 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight sinks
-add 7.97 uA drawn through the columns, 23.3 uA in all (run CI). Every unit copy
-of the trim cell carries its current at every code, into VGN, VCN or VSS, so the
-IP's own current does not follow the trim code, while the current drawn through
-the columns does. A start draws up to 15.7 uA from the IP's VDD pin at 1.62 V
-and up to 24.8 uA at 1.98 V (run CI), and power-down leaves under 1.5 nA.
+The IP draws 15.3 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight
+sinks add 7.97 uA drawn through the columns, 23.3 uA in all (run CI). Every
+unit copy of the trim cell carries its current at every code, into VGN, VCN or
+VSS, so the IP's own current does not follow the trim code, while the current
+drawn through the columns does. With the standby switches in place the total at
+tt was 23.26 uA (run STB). A start draws up to 15.7 uA from the IP's VDD pin at
+1.62 V and up to 24.8 uA at 1.98 V (run CI), and power-down leaves under
+1.5 nA. In standby the IP keeps drawing its own current (see Electrical
+characteristics, run STB), while the columns draw none.
 
 Routing
 ~~~~~~~
 
-The SINK pins are high-impedance current outputs. The benches load each with
-2 pF and 5 kohm of column line, and a heavier column was not simulated.
+The SINK pins are high-impedance current outputs, whose output resistance and
+capacitance are given under Noise, supply rejection and the SINK pin. The
+benches load each with 2 pF and 5 kohm of column line, and a heavier column was
+not simulated.
 
 VGN and VCN run from the trim cell past all eight sinks and set the current of
 all columns at once, so they should be kept away from column and clock lines.
@@ -1107,14 +1530,46 @@ Control pins
 ~~~~~~~~~~~~
 
 The IP holds no register or clock of its own. EN drives the gates of one
-inverter inside the IP, and each TRIMn the gates of its bit's inverter and of
-one NOR gate of its driver, so no control pin draws DC current. They must be
-driven to VSS or VDD of the IP by the sensor's registers, through the PDK's
-standard cells as in the benches, and never left floating. The trim code is
-written after the production trim, and may be written again while the IP runs
-(see Code changes while running). EN low is the power-down. Each sink then
-carries under 1 nA, the column lines float up toward their loads, and the
-reference restarts within 23.2 us (1.62 V) after EN rises.
+inverter inside the IP, STBY those of the bank's standby inverter, and each
+TRIMn the gates of its bit's inverter and of one NOR gate of its driver, so no
+control pin draws DC current. They must be driven to VSS or VDD of the IP by
+the sensor's registers, through the PDK's standard cells as in the benches, and
+never left floating. The trim code is written after the production trim, and
+may be written again while the IP runs (see Code changes while running). EN low
+is the power-down. Each sink then carries under 1 nA, the column lines float up
+toward their loads, and the reference restarts within 23.2 us (1.62 V) after EN
+rises. STBY high is the standby, which keeps the reference running (see
+Standby).
+
+Standby
+~~~~~~~
+
+STBY is low in normal operation. Raising it turns every sink off while the
+core, the trim and the gate lines keep running, and lowering it brings the
+sinks back without a start of the core. Standby therefore suits a pause of the
+columns that must end within a microsecond, where EN low would take 17.4 us to
+23.2 us to restart at 1.62 V (run CI). In standby each sink carries under
+1 nA, and as with EN low the column lines are held only by their loads and
+drift up toward the level that the loads set, which the benches do not record.
+The IP still draws its own supply current.
+
+At the wake both ends of every sink close together, and each sink returns to
+the current that VGN and VCN kept. The ``standby`` bench holds STBY high for
+20 us while running and senses every sink at its pin. Every sink was back
+within 1% of its settled current in under 1 us at every corner, slowest at ss
+and 0 C, and well under 1.1 times that current at its peak (see Electrical
+characteristics, run STB).
+
+EN low overrides STBY. With EN low every sink is off and the core is powered
+down whatever the level of STBY. If the IP starts, from the supply or from EN,
+with STBY high, the sinks stay off through the start, apart from a peak of a
+few nA while the cascode sources charge from the columns as VCN rises. The wake
+after such a start is slower, and it misses the 1 us of the project's row at
+every corner (see Electrical characteristics, run STB). That row is printed as
+a stretch row and gates nothing. After such a start the isolated sink has never
+carried its channel charge, so its gate dips as the channel forms and recovers
+through the gate filter. Where a fast first wake matters, STBY should be held
+low through the start and raised once the sinks have settled.
 
 Mismatch
 ~~~~~~~~
@@ -1193,34 +1648,40 @@ through their filters. SINK0 is sensed at its pin.
    :header-rows: 1
    :widths: 40 12 12 12 24
 
-   * - Figure, run CI
+   * - Figure
      - ss, 0 C
      - tt, 27 C
      - ff, 85 C
      - Limit (project)
-   * - Largest excursion of SINK0 from its settled current
+   * - Largest excursion of SINK0 from its settled current, run STB
+     - 3.81%
+     - 3.16%
+     - 2.60%
+     - 5%
+   * - Largest excursion of SINK0 before the STBY pin, run CI
      - 2.73%
      - 2.25%
      - 1.75%
      - 5%
-   * - SINK0 back within 1% after each step
+   * - SINK0 back within 1% after each step, run CI
      - 0.044 us
      - 0.038 us
      - 0.035 us
      - 0.5 us
-   * - Largest move of VCN
+   * - Largest move of VCN, run CI
      - 12.3 mV
      - 10.0 mV
      - 8.6 mV
      -
-   * - Largest move of VGN
+   * - Largest move of VGN, run CI
      - 0.76 mV
      - 0.79 mV
      - 0.66 mV
      -
 
 The larger excursion follows the rise of the columns, when the seven cascodes
-return their channel charge to VCN. The fall moves SINK0 by 0.51% to 0.66%. The
+return their channel charge to VCN. The fall moved SINK0 by 0.51% to 0.66% in
+run CI. The
 current of the stepping sinks while their columns are below 0.4 V is not
 specified.
 
@@ -1230,9 +1691,47 @@ Verification
 Each binding row of the specification is judged in run CI, at the corners
 that it names, on the extracted core. Only ``dentil_scm`` and ``dentil_trim`` are
 drawn. The mirror, start-up and bank are schematics with estimated wire loads
-wherever a figure says "extracted core". The model's agreement with the
-transistors is judged by the row ``model_agreement`` on the same extracted
-core (see Model).
+wherever a figure says "extracted core". The model is judged against the
+same extracted core by the rows ``model_agreement``, ``model_timing`` and
+``model_dip`` (run MOD, see Model).
+
+Each figure of this datasheet comes from the schematic, the extracted core or
+the model:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figures
+     - Netlist
+     - Runs
+   * - The specification's rows and the project's rows of the electrical
+       characteristics, trim results, start-up, code changes, row changes
+     - extracted core
+     - CI, and STB where a row or a sentence names it
+   * - Standby, its wake and a start with STBY high
+     - extracted core
+     - STB
+   * - Noise, supply rejection, output resistance and capacitance, leakage
+     - extracted core
+     - FIG
+   * - Plots, and the sink current by trim code
+     - extracted core, and the model in the temperature plot
+     - PLT
+   * - ``dentil_scm`` core current, ``dentil_trim`` gain, areas and wiring
+       capacitance
+     - one drawn cell extracted, the other leaves schematic
+     - SCM, TRM, and the scratch runs with wire resistance under Layout
+   * - The comparison of schematic and extracted rows below
+     - schematic
+     - SCH
+   * - The crossings of process, supply and temperature
+     - schematic
+     - XNG
+   * - Model coefficients, and the model against the transistors
+       (``model_agreement``, ``model_timing``, ``model_dip``)
+     - the model, against the extracted core
+     - MOD
 
 The same rows were also run on the schematic alone (run SCH). The rows that
 moved most between the two are:
@@ -1339,7 +1838,9 @@ changes that were tried.
 
 Mismatch is sampled only where a row asks for it: 50 samples at tt for the sink
 pair, 20 at each corner for the trim, and 20 at ss for the start-up. The
-response of the sinks to a row change and to a trim change while running is
-simulated at the three corners (see Integration). Noise and the supply
-rejection at frequency were not simulated. The control pins' input capacitance
-was not measured.
+response of the sinks to a row change, to a trim change while running and to
+standby is simulated at the three corners (see Integration). Noise, supply
+rejection, the SINK pin's output impedance and leakage are printed rows at the
+three corners (run FIG), and none of them has a limit. The noise is a
+small-signal ``.noise`` figure about the DC operating point. The control pins' input capacitance was not measured, and the area
+of the undrawn blocks, and so of the whole IP, was not estimated.

@@ -220,9 +220,12 @@ Review of the drawn core
 The IP was driven through events that no row covered then (trim changes while
 running, EN pulses, supply steps, column steps), with the current sensed at the
 SINK pin itself, and both drawn cells were read from their GDS and extracted
-once with wire resistance. Findings 15 to 21 are repaired here. The figures
-below come from run CI (extracted core) and run SCH (schematic) of the
-datasheet, unless a row names another run.
+once with wire resistance. The model was compared with the extracted core at
+codes, supplies and temperatures that its row does not use. Findings 15 to 25
+are repaired here, and finding 26 is answered except for the area of the whole
+IP. The figures below come from runs CI (extracted core) and SCH (schematic) of
+the datasheet, and for findings 22 to 26 from its runs MOD, FIG and PLT,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -328,3 +331,110 @@ datasheet, unless a row names another run.
        it. With 12 more unit copies, a second switch in every unit and 14
        driver devices a bit, the cell is 37556 um2 (271.6 um x 138.2 um).
      - area printed by signoff (TRM)
+   * - 22
+     - The model's start-up delays were measured at 1.8 V and used at every
+       supply. At 1.62 V, the specification's start-up condition, the
+       transistors took 12.6 us (tt) and 14.7 us (ss) from the ramp and
+       15.0 us and 17.0 us from EN, against 9.8 us to 11.8 us in the model,
+       27% to 30% early.
+     - serious for a chip-level run
+     - T_SUPPLY, T_ENABLE and the new T_WAKE each have values at 1.62 V,
+       1.8 V and 1.98 V, measured by the ``model`` bench at each supply and
+       interpolated linearly in VDD. T_SUPPLY counts from the crossing of
+       VDD_ON (finding 23).
+     - project row ``model_timing`` (10%), the start from the supply and from
+       EN and the wake at 1.62 V and 1.98 V, every corner: 0.043% (tt),
+       0.043% (ss), 0.070% (ff) (MOD); the testbench's delays by supply, and
+       the planted model fault of test fault-5 in ``tests/model.test``
+       (enable delays taken at 1.8 V alone)
+   * - 23
+     - Below 1.62 V the model's sinks dropped to I_OFF and waited T_SUPPLY
+       after the supply returned, while the transistors still gave 0.97 uA to
+       1.01 uA down to 1.3 V. A dip of 1 mV below 1.62 V turned every model
+       sink off.
+     - serious for a chip-level run
+     - The core stops below VDD_OFF and may start again only above VDD_ON,
+       both taken where the mean sink crosses half its settled value in a
+       supply sweep of the transistors from 1.4 V to 0.6 V and back at
+       1 mV/us. A fast supply change moves the sinks by SUPPLY_KICK times the
+       difference between VDD and VDD low-passed over T_KICK, because the
+       transistors move by several percent on the 1 us edges of a dip. VDD_OFF
+       and VDD_ON are 1.032 V and 1.188 V at tt (MOD).
+     - project row ``model_dip`` (2%), a dip from 1.8 V to 1.5 V for 20 us
+       with 1 us edges, every sink outside the first microsecond after each
+       edge, every corner: 1.26% (tt), 1.75% (ss), 1.09% (ff) (MOD); the
+       testbench's hysteresis checks, and test fault-2 in ``tests/model.test``
+       (no hysteresis)
+   * - 24
+     - Nothing compared the model's defaults, or the README's table of
+       coefficients, with a run, and a default changed by 51% passed every
+       test and row. The table's units differed from the parameters'. The
+       model did not compile without ``-I model``.
+     - serious for delivery
+     - ``make model-params`` runs ``model/make_corners.tcl``, which runs the
+       ``model`` bench at tt, ss and ff and writes the generated
+       ``model/dentil_corners.svh``. The parameter CORNER selects a set, the
+       defaults are the tt set, and an unknown corner stops the model. Both
+       header files are included relative to the model, which compiles with
+       ``-g2012 -grelative-include`` from any folder. The coefficient tables
+       of the README and the datasheet name each coefficient's unit, and state
+       that the parameters are in A, s, V and 1/V.
+     - ``tests/model.test``: the defaults equal the tt set, CORNER selects ss
+       and ff, a changed default and a default from another corner fail, the
+       corners file is what its generator writes (tests corner-1 to corner-8),
+       and the model and its testbench compile and pass from another folder
+       (include-1 and include-2)
+   * - 25
+     - The model stepped at once on a trim change, while the transistors
+       settle over microseconds (finding 15).
+     - moderate
+     - After a code change while running, the gain moves to the new code to
+       first order with the time constant T_TRIM, measured by the ``model``
+       bench from a change from code 16 to 24 and back: 0.95 us (tt),
+       0.99 us (ss), 0.97 us (ff) (MOD). A code set while the core is off
+       applies at once.
+     - the testbench ``model/dentil_tb.sv`` (settling up and down, a change
+       during another), and test fault-4 in ``tests/model.test`` (a code
+       change applied at once)
+   * - 26
+     - The datasheet gave no noise, supply rejection, output resistance or
+       capacitance of a SINK pin, no leakage against temperature and no area
+       of the whole IP. The line and compliance plots showed their 0.14% and
+       0.04% effects as flat lines on a 0.98 uA to 1.03 uA axis, and the trim
+       plot was the table times one current, not a simulation.
+     - moderate
+     - The ``noise``, ``psrr``, ``output`` and ``leakage`` benches print their
+       figures as rows without limits at every corner, the leakage at 0 C and
+       85 C. The line and compliance plots show the change in percent of each
+       curve's value at 1.8 V and at 1.0 V, and the trim plot is drawn from
+       codes simulated by the ``codes`` bench at tt, ss and ff. The supply
+       rejection that these rows show is poor at 100 kHz and above (6.09 dB
+       to 6.63 dB at its least, FIG), and it is not repaired here. The area
+       of the undrawn blocks, and so of the whole IP, is still not
+       estimated.
+     - printed rows ``sink_noise_*``, ``row_noise_*``, ``psrr_*``,
+       ``output_*``, ``leakage_en_low`` and ``leakage_standby`` (FIG); the
+       plots of ``make plots`` (PLT)
+
+Of the minor items of this review, three are settled here:
+
+- An unconnected TEMP port ran the model at 0 C. TEMP now defaults to NaN, so
+  every sink is NaN and the model prints ``$error`` once. The testbench checks
+  it, and test fault-6 in ``tests/model.test`` plants a TEMP that defaults
+  to 0 C, which the testbench must catch.
+- The comment of the model's temperature law called it the mu phi_t^2 law. The
+  comment and the documents now describe it as an empirical fit, quadratic in
+  ln T through 0 C, 27 C and 85 C.
+- ``make table`` did not regenerate the model's gains. It now runs
+  ``model/make_gains.tcl`` after ``trim/make_table.tcl``, and
+  test gains-1 of ``tests/model.test`` checks that ``model/dentil_gains.svh``
+  is what the generator writes from the table.
+
+Four minor items were not taken up and stand as found:
+
+- A 100 ns EN-low pulse resets the core for 7 us to 19 us, because EN has no
+  deglitch.
+- The fall of EN gives a spike of 2.3 uA to 2.9 uA for 26 ns at the SINK pin.
+- The hold node HLD couples 40 mV to 70 mV above VDD when EN rises.
+- The TRIM pins have no tie-down against a long top-level route, so they must
+  be driven at all times (see Control pins in the datasheet).

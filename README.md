@@ -6,7 +6,8 @@ Camacho-Galeano, Galup-Montoro and Schneider, built from two self-cascode
 MOSFETs (SCMs) sized with the ACM equations, sets a core current I_C of 1 uA.
 A 5-bit master mirror scales it onto the gate lines of eight low-voltage
 cascode NMOS sinks, one for each column. A self-switching start-up with an
-enable pin starts the core from a supply ramp or from EN. The supply is 1.62 V
+enable pin starts the core from a supply ramp or from EN, and a standby pin
+turns the sinks off while the rest of the IP keeps running. The supply is 1.62 V
 to 1.98 V and the temperature range 0 C to 85 C. Every device is nfet_01v8 or
 pfet_01v8.
 
@@ -15,9 +16,9 @@ pfet_01v8.
   ┌───┴─────┐  VGP,VCP  ┌────────────────┴───┐   VGN,VCN   ┌───────┴────────┐
   │ core    │──────────▶│ trim               │────────────▶│ bank           │──▶ SINK0..SINK7
   │ SCM pair│           │ 5-bit master mirror│             │ 8 x LV cascode │    (to columns)
-  │ SBS pair│◀──┐       └──────────▲─────────┘             └────────────────┘
-  │ LV casc.│   │ pull-down        │ TRIM0..TRIM4
-  └─────────┘ ┌─┴───────┐          │
+  │ SBS pair│◀──┐       └──────────▲─────────┘             └───────▲────────┘
+  │ LV casc.│   │ pull-down        │ TRIM0..TRIM4                  │ STBY
+  └─────────┘ ┌─┴───────┐          │                               │
               │ startup │◀── EN
               └─────────┘
 ```
@@ -40,14 +41,14 @@ greatest value over the corners where the row runs.
 | Untrimmed current (code 16) | printed | 0.983 uA to 1.010 uA | 0.983 uA to 1.010 uA | all three, 1.8 V, 27 C |
 | Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.82% to 1.95% | 1.81% to 1.95% | all three, 1.8 V |
 | Line, 1.62 V to 1.98 V | 2% | 0.13% to 0.15% | 0.14% to 0.16% | all three |
-| Compliance, 0.4 V to 1.5 V | 1% | 0.042% | 0.042% | ss, 1.62 V, 0 C |
+| Compliance, 0.4 V to 1.5 V | 1% | 0.042% | 0.0436% (8d70df4) | ss, 1.62 V, 0 C |
 | Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.55% | 0.54% | tt |
 | Start-up after a 10 us ramp to 1.62 V | 50 us | 25.2 us to 31.1 us | 25.5 us to 31.7 us | all three |
-| Supply current with eight sinks | 32 uA | 23.3 uA | 23.3 uA | tt |
+| Supply current with eight sinks | 32 uA | 23.3 uA | 23.26 uA (8d70df4) | tt |
 | Sink error at code 16 | 5% | 0.33% | 0.33% | tt |
 | Sink spread over column levels | 2% | 0.010% to 0.020% | 0.010% to 0.020% | all three |
 | Core loop gain | 0.9 | 0.47 to 0.51 | 0.47 to 0.51 | all three |
-| Model against transistors, trimmed, 10 C to 80 C | 2% | 0.100% to 0.102% | 0.100% to 0.102% | all three, 1.8 V |
+| Model against transistors, trimmed, 10 C to 80 C | 2% | 0.100% to 0.102% | 0.073% to 0.101% (8b51be8) | all three, 1.8 V |
 
 The project adds its own rows for cases found in design review, in the same
 runs. Fast events (a code change, a row change) are sensed at the SINK pin,
@@ -58,7 +59,7 @@ through a 0 V source between the pin and its column.
 | Trim change while running, peak over the higher settled current | 1.1 | 1.0001 | 1.0004 to 1.027 | all three |
 | Trim change while running, dip under the lower settled current | 0.9 or more | 0.991 to 0.994 | 0.953 to 0.987 | all three |
 | Trim change while running, back within 1% | 5 us | 2.8 us to 3.7 us | 3.3 us to 4.2 us | all three |
-| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.77% to 2.75% | 1.75% to 2.73% | all three |
+| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.77% to 2.75% | 2.60% to 3.81% (8d70df4) | all three |
 | Row change, SINK0 back within 1% | 0.5 us | 0.035 us to 0.044 us | 0.035 us to 0.044 us | all three |
 | Start overshoot, peak sink current over settled | 1.2 | 1.001 to 1.003 | 1.001 to 1.002 | all three, 1.62 V and 1.98 V |
 | Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.10% | 0.37% to 2.30% | all three, 1.8 V, 27 C |
@@ -81,6 +82,67 @@ returned codes 14 to 18, out of the 0 to 31 range. The extracted netlists
 hold the dummies and another device order, so the fixed-seed draws fall on
 other devices, and a sigma from 20 samples is itself uncertain by about 16%.
 The gap between the two sigmas was not investigated further.
+
+A cell or row that names a commit comes from a later run on the extracted core.
+Commit 8d70df4 carries the present standby switches, and its figures come from
+`signoff sim signoff/dentil.toml standby --samples 0 -j 2` and from `signoff
+sim` of the `compliance`, `function` and `column_step` benches. Commit 8b51be8
+carries the present model, and its figures come from `tclsh
+model/make_corners.tcl 2`, which runs `signoff sim signoff/dentil.toml model
+--corner CORNER --samples 0 -j 1` at each corner on the circuits of commit
+17577e8 (first-cut standby switch). Every other cell is still that of commit
+4bb7867, before the STBY pin, and the schematic column was not rerun for it.
+The standby rows and the model's delay and dip rows are project rows as well.
+
+| Row | Limit | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 85 C | Run |
+|---|---|---|---|---|---|
+| Sink current in standby, mean over the last 2 us of 20 us | 1 nA | 0.192 nA | 0.172 nA | 0.240 nA | 8d70df4 |
+| Wake from running, every sink back within 1% | 1 us | 0.126 us | 0.650 us | 0.366 us | 8d70df4 |
+| Wake from running, peak sink current over settled | 1.1 | 1.0016 | 1.0010 | 1.0013 | 8d70df4 |
+| Supply current of the IP in standby | printed | 15.30 uA | 15.05 uA | 15.86 uA | 8d70df4 |
+| Sink current after a start with STBY high, mean over the 10 us before the wake | 1 nA | 0.162 nA | 0.229 nA | 0.176 nA | 8d70df4 |
+| Peak sink current during a start with STBY high | printed | 3.22 nA | 2.94 nA | 3.71 nA | 8d70df4 |
+| Wake after a start with STBY high, every sink back within 1% | 1 us (stretch) | 2.37 us | 3.58 us | 2.20 us | 8d70df4 |
+| Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.043% | 0.043% | 0.070% | 8b51be8 |
+| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 1.26% | 1.75% | 1.09% | 8b51be8 |
+
+The wake after a start with STBY high misses its 1 us at every corner. After
+such a start the isolated sink has never carried its channel charge, so its
+gate dips as the channel forms and recovers through the gate filter. The row
+is printed as a stretch row and gates nothing while the standby circuit is
+still open to change. The same run prints the overshoot after that wake
+(`standby_start_overshoot`, 1.1, stretch), which is not quoted here. The peak
+during a start with STBY high is the cascode source charging from the column as
+VCN rises.
+
+Figures for the integrator are printed at every corner and judged by no limit.
+They come from `signoff sim signoff/dentil.toml noise psrr output --corner
+tt_1v80_27C,ss_1v62_0C,ff_1v98_85C --samples 0 -j 2` and from `signoff sim` of
+the `leakage` bench, both on commit 8c943f1 (extracted core, first-cut standby
+switch), each corner at its own supply and temperature. Their definitions are
+in the datasheet.
+
+| Figure | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 85 C |
+|---|---|---|---|
+| SINK0 noise density at 1 kHz | 5.15 pA/rtHz | 5.45 pA/rtHz | 4.80 pA/rtHz |
+| SINK0 noise density at 100 kHz | 1.97 pA/rtHz | 2.08 pA/rtHz | 1.92 pA/rtHz |
+| SINK0 noise, 1 kHz to 1 MHz | 1.290 nA (0.129%) | 1.294 nA (0.129%) | 1.287 nA (0.129%) |
+| Row noise density at 1 kHz | 4.95 pA/rtHz | 5.18 pA/rtHz | 4.60 pA/rtHz |
+| Row noise density at 100 kHz | 1.63 pA/rtHz | 1.57 pA/rtHz | 1.61 pA/rtHz |
+| Row noise, 1 kHz to 1 MHz | 0.857 nA (0.0857%) | 0.819 nA (0.0819%) | 0.850 nA (0.0850%) |
+| Supply rejection at 1 kHz | 33.7 dB | 30.9 dB | 35.5 dB |
+| Supply rejection at 100 kHz | 8.55 dB | 7.94 dB | 8.93 dB |
+| Supply rejection at 1 MHz | 10.2 dB | 13.3 dB | 9.66 dB |
+| Least supply rejection, 1 kHz to 1 MHz | 6.09 dB | 6.63 dB | 6.18 dB |
+| SINK0 output resistance and capacitance at 0.4 V | 790 Mohm, 43.5 fF | 1032 Mohm, 39.2 fF | 345 Mohm, 74.3 fF |
+| SINK0 output resistance and capacitance at 1.5 V | 2539 Mohm, 7.12 fF | 2570 Mohm, 8.17 fF | 2707 Mohm, 6.46 fF |
+| Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0033 pA, 9.27 pA | 0.0022 pA, 8.14 pA | 0.0032 pA, 10.70 pA |
+| Sink leakage with STBY high, SINK pins at 1.5 V, 0 C and 85 C | 0.0110 pA, 10.57 pA | 0.0074 pA, 9.73 pA | 0.0177 pA, 11.89 pA |
+
+The supply rejection is poor at 100 kHz and above. The filters' gate line VRG
+follows VDD up to about 100 kHz and couples into the sink gates through the
+filters, and VCP lags VDD. At 0 C the leakage lies within a few femtoamperes of the floor
+of about 2 fA that the bench's gmin of 1e-15 S leaves.
 
 Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
 `signoff/dentil_trim.toml`, in which signoff checks the layout against the
@@ -110,47 +172,104 @@ enable, the layout and notes for integration.
 ## Model
 
 `model/dentil.sv` is a real-number SystemVerilog model of the whole IP for
-chip-level simulation in Icarus (`iverilog -g2012`). VDD and the temperature
-are real inputs, EN and TRIM0..TRIM4 logic inputs, and the eight sink currents
-real outputs in amperes. A running IP gives every sink
+chip-level simulation in Icarus. VDD and TEMP (in C) are real inputs, EN, STBY
+and TRIM0..TRIM4 logic inputs, and the eight sink currents real outputs in
+amperes. A running IP with STBY low gives every sink
 
 ```
-I = I_UNTRIMMED * r^(TEMP_EXPONENT + TEMP_CURVATURE * ln r) * (1 + SUPPLY_SLOPE * (VDD - 1.8)) * g(code) / g(16)
+I = I_UNTRIMMED * r^(TEMP_EXPONENT + TEMP_CURVATURE * ln r) * (1 + SUPPLY_SLOPE * (VDD - 1.8))
+    * (1 + SUPPLY_KICK * (VDD - VDD_SLOW)) * g
 ```
 
-with r = T / 300.15 K and g the trim table. The power of T is the law of the
-specific current, mu phi_t^2, with an exponent that runs slowly with
-temperature because the mirrors' inversion levels move with the thresholds.
-The sinks carry I_OFF while EN is low, and until T_SUPPLY after the supply
-passes 1.62 V or T_ENABLE after EN rises. The gains are typed into
-`model/dentil_gains.svh` from `trim/table.tcl` by `model/make_gains.tcl`.
+with r = (TEMP + 273.15) / 300.15 and VDD_SLOW the supply low-passed over
+T_KICK. The kick term carries the sinks' response to a fast supply change,
+which on a dip's 1 us edges is far larger than the static supply slope. g is
+the trim table's gain of the code over code 16, and after a code change while
+running it moves to the new gain to first order with the time constant T_TRIM.
+The temperature law is an empirical fit, quadratic in ln r through 0 C, 27 C
+and 85 C. The gains are typed into `model/dentil_gains.svh` from
+`trim/table.tcl` by `model/make_gains.tcl`, which `make table` runs.
+
+The core stops when VDD falls below VDD_OFF and may start again only once VDD
+rises above VDD_ON. With EN high it runs T_SUPPLY after the supply passes
+VDD_ON, or T_ENABLE after EN rises on a good supply, and the sinks carry I_OFF
+until then and while EN is low. STBY high drops a running IP's sinks to
+I_STANDBY, and STBY falling brings them back after T_WAKE. EN low overrides
+STBY. T_SUPPLY, T_ENABLE and T_WAKE each have values at 1.62 V, 1.8 V and
+1.98 V (`T_SUPPLY_1V62` and so on), interpolated linearly in VDD and held
+outside that range. An unknown EN, or an unknown STBY or trim bit while
+running, gives NaN on every sink. TEMP must be connected. Left open it reads
+NaN, every sink is NaN and the model prints `$error` once.
+
+The coefficients of tt, ss and ff are in `model/dentil_corners.svh`, which
+`make model-params` (`model/make_corners.tcl`) generates from the `model` bench
+at each corner. The parameter CORNER (`"tt"`, `"ss"` or `"ff"`) selects a set,
+the defaults are the tt set, and any other name stops the model at time zero.
+The model includes its two header files relative to itself, so it compiles from
+any folder with the flag `-grelative-include`, which is required:
+
+```
+iverilog -g2012 -grelative-include -o sim.vvp PATH/model/dentil.sv top.sv
+```
 
 The `model` bench (`benches/model.tcl`) measures the coefficients on the
-extracted core at each corner, writes them to `model.params` in its run folder,
-runs the model in Icarus with them at the code that the production trim
-returns, and compares its sinks with the transistors' at 10 C to 80 C, which
-are not among the fitting points. The coefficients below are those of the
-`model` bench in the CI run of commit 4bb7867 (extracted core, 1.8 V, each
-corner's `model.params`):
+extracted core at the corner's process and temperature. The temperature law
+comes from the untrimmed sinks at 0 C, 27 C and 85 C and the supply slope from
+1.62 V and 1.98 V at 27 C. VDD_OFF and VDD_ON are where the mean sink crosses
+half its settled value in a supply sweep from 1.4 V to 0.6 V and back at
+1 mV/us. At each of the three supplies a 10 us ramp, STBY high for 10 us and EN
+low for 10 us give the three delays, I_STANDBY and I_OFF, and at 1.8 V a code
+change from 16 to 24 and back gives T_TRIM and a 20 us step to 1.62 V the kick.
+The bench then runs the model in Icarus through the same events and judges
+three rows: `model_agreement` (the trimmed sinks at 10 C to 80 C, which are not
+fitting points, within 2%), `model_timing` (the start from the supply and from
+EN and the wake at 1.62 V and 1.98 V, within 10%) and `model_dip` (a dip from
+1.8 V to 1.5 V for 20 us with 1 us edges, every transistor sink within 2%
+outside the first microsecond after each edge). The delays are measured at the
+supplies where `model_timing` compares them, so that row checks how the model
+applies them and not its interpolation.
 
-| Coefficient | ss 0 C | tt 27 C | ff 85 C |
+The coefficients below are those of `tclsh model/make_corners.tcl 2` on commit
+8b51be8, which runs `signoff sim signoff/dentil.toml model --corner CORNER
+--samples 0 -j 1` at each corner on the circuits of commit 17577e8 (extracted
+core). TEMP_EXPONENT and TEMP_CURVATURE are read from the
+`model/dentil_corners.svh` that this run wrote. The parameters themselves are
+in A, s, V and 1/V. The three rows of the same run are under Results.
+
+| Coefficient | tt 27 C | ss 0 C | ff 85 C |
 |---|---|---|---|
-| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.98323 uA | 0.99677 uA | 1.0102 uA |
-| TEMP_EXPONENT | 0.0249 | 0.0217 | 0.0185 |
-| TEMP_CURVATURE | 0.458 | 0.458 | 0.458 |
-| SUPPLY_SLOPE | 0.145%/V | 0.152%/V | 0.160%/V |
-| I_OFF, at the corner's temperature | 0.33 nA | 0.36 nA | 0.42 nA |
-| T_SUPPLY, at the corner's temperature | 15.6 us | 14.3 us | 12.8 us |
-| T_ENABLE, at the corner's temperature | 16.3 us | 15.1 us | 13.7 us |
-| production code | 17 | 16 | 16 |
-| model against transistors, 10 C to 80 C | 0.100% | 0.101% | 0.102% |
+| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.9786 uA | 0.9645 uA | 0.9926 uA |
+| TEMP_EXPONENT | 0.00976 | 0.0124 | 0.00715 |
+| TEMP_CURVATURE | 0.448 | 0.448 | 0.448 |
+| SUPPLY_SLOPE | 1.17%/V | 1.24%/V | 1.11%/V |
+| SUPPLY_KICK | 0.227 /V | 0.237 /V | 0.203 /V |
+| T_KICK | 2.06 us | 2.18 us | 2.07 us |
+| I_OFF | 0.53 nA | 0.32 nA | 0.76 nA |
+| I_STANDBY | 0.29 nA | 0.28 nA | 0.32 nA |
+| VDD_OFF | 1.032 V | 1.060 V | 0.966 V |
+| VDD_ON | 1.188 V | 1.260 V | 1.053 V |
+| T_SUPPLY at 1.62 V, 1.8 V, 1.98 V | 21.4, 16.7, 14.3 us | 23.9, 17.6, 14.6 us | 19.0, 15.9, 14.2 us |
+| T_ENABLE at 1.62 V, 1.8 V, 1.98 V | 20.2, 14.9, 12.0 us | 23.0, 16.2, 12.7 us | 17.3, 13.6, 11.4 us |
+| T_WAKE at 1.62 V, 1.8 V, 1.98 V | 0.80, 0.57, 0.44 us | 1.04, 0.57, 0.46 us | 0.76, 0.58, 0.47 us |
+| T_TRIM | 0.95 us | 0.99 us | 0.97 us |
 
-The model's defaults are the tt column. `tests/model.test` runs the
-self-checking testbench `model/dentil_tb.sv` in Icarus: EN low, every code
-against the trim table, the temperature and supply laws, both start-up delays
-and their restart, and a NaN on every sink for an unknown EN or trim bit.
+These coefficients were measured with the first-cut standby switch, which
+lowered the current by about 2% and raised the supply slope. The present switch
+costs about 0.2%, and the coefficients will be regenerated on the final circuit.
 
-The IP has no logic of its own. EN and the trim bits are static pins driven by
+`tests/model.test` runs the self-checking testbench `model/dentil_tb.sv` in
+Icarus. It covers EN low, every code against the trim table, the temperature
+and supply laws with the kick, the first-order trim settling, the delays by
+supply and their restart, the hysteresis, standby and the wake, EN low over
+STBY, and NaN for an unknown EN, STBY or trim bit and for an unconnected TEMP.
+The same file checks that the defaults equal the tt set, that CORNER selects
+the other sets, that the corners file is what its generator writes, and that
+the model compiles from another folder with the command above. Planted faults
+in copies of the model (swapped wake delays, no hysteresis, STBY ignored, a code
+change applied at once, enable delays taken at 1.8 V alone, TEMP defaulting to
+0 C and a tick chain that stops) must each fail the testbench.
+
+The IP has no logic of its own. EN, STBY and the trim bits are pins driven by
 the sensor's registers, so the project has no logic bench, reset test or
 OpenROAD flow.
 
@@ -161,10 +280,12 @@ OpenROAD flow.
 | VDD | supply | 1.62 V to 1.98 V | analog supply |
 | VSS | ground | 0 V | ground and substrate |
 | EN | input | CMOS level | high runs the reference, low powers it down with every sink off |
+| STBY | input | CMOS level | low for normal operation, high turns every sink off while the reference keeps running; EN low overrides it |
 | TRIM0..TRIM4 | input | CMOS level | trim code, TRIM4 is the MSB, code 16 is the untrimmed setting; may change while the IP runs |
 | SINK0..SINK7 | output | 0.4 V to 1.5 V | 1.00 uA current sinks, one for each column |
 
-The subcircuit is `dentil` in `ip/dentil.spice`. The nominal sink current is
+The subcircuit is `dentil` in `ip/dentil.spice`, with the ports in the order
+`VDD VSS EN STBY TRIM0 .. TRIM4 SINK0 .. SINK7`. The nominal sink current is
 (24 + code) / 40 of the untrimmed value, a range of 0.60 to 1.375 with a step
 of 2.5% at mid scale. Internal lines keep the names VGP, VCP, VGN, VCN and STU
 for probing.
@@ -180,6 +301,28 @@ No start, from a supply ramp or from EN, lifts a sink above 1.2 times its
 settled current (the `start_overshoot` row). With EN low the start-up holds VGP
 and VCP at VDD and GMI, VGN and VCN at VSS, every sink carries under 1 nA, and
 raising EN starts the core as a supply ramp does.
+
+## Standby
+
+In normal operation STBY is low. STBY high turns every sink off (under 1 nA)
+while the core, the trim and both gate lines, VGN and VCN, keep running. When
+STBY falls every sink is back within 1% of its current in under 1 us, and no
+sink rises above 1.1 times it. EN low overrides STBY.
+
+Each sink of the bank has a switch at its drain, between it and its cascode, and
+a second one at its source to VSS. Both are driven by the inverse of STBY from
+an inverter in the bank and open together, so the isolated sink keeps the
+channel charge that it carries while running and its gate barely moves at the
+wake. Neither gate line is switched. In the present bank a small nfet
+capacitor on each sink's source gives it about 4 fC as standby begins, a
+W 3 L 3 capacitor on each cascode source supplies the charge that the sink's
+drain draws at the wake, and the inverter's pull-up is limited so that the
+switches close over 30 ns to 50 ns. The source switch is about 100 ohm and costs
+about 0.2% of the current.
+
+A start with STBY high leaves the sinks off, apart from a peak of a few nA as
+the cascode sources charge from the columns. The wake that follows such a
+start is slower than a wake from running (see Results).
 
 ## Trim changes and row changes
 
@@ -236,7 +379,8 @@ The production tester measures the total current of the eight sinks at code 16,
 with its unit (`0.9873 uA`). `tclsh trim/trim.tcl FILE` prints the code whose
 predicted current is nearest 1.00 uA, or fails with a message naming the file.
 The prediction uses `trim/table.tcl`, generated by `make table` from the whole
-IP on transistors at tt.
+IP on transistors at tt. `make table` then regenerates the model's gains from
+the new table.
 
 ## Use
 
@@ -248,12 +392,14 @@ against the specification. Its last line is the verdict, and only
 is listed in `signoff/pending`.
 
 ```
-make             # the whole IP at tt, 1.8 V, 27 C; prints the eight sink currents
-make layout      # the two drawn cells, as GDS in build/layout/
-make test        # layouts, Tcl tests, then signoff run on every configuration in signoff/
-make crossings   # the crossing corners, outside CI (doc/crossings.rst)
-make layout-png  # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout Python module
-make plots       # the datasheet's plots in doc/, from bench runs at the three corners
+make               # the whole IP at tt, 1.8 V, 27 C; prints the eight sink currents
+make layout        # the two drawn cells, as GDS in build/layout/
+make test          # layouts, Tcl tests, then signoff run on every configuration in signoff/
+make crossings     # the crossing corners, outside CI (doc/crossings.rst)
+make table         # trim/table.tcl from the whole IP at tt, then the model's gains
+make model-params  # model/dentil_corners.svh from the model bench at tt, ss and ff
+make layout-png    # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout Python module
+make plots         # the datasheet's plots in doc/, from bench runs at the three corners
 ```
 
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
@@ -273,9 +419,9 @@ reports as `SIGNOFF OPEN` and which CI does not run.
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
 | `layout/` | Magic Tcl scripts of the drawn cells `dentil_scm` and `dentil_trim` |
-| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`) and the model's sweep in Icarus |
+| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, `standby`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`, `noise`, `psrr`, `output`, `leakage`, and `codes` for the trim plot) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
-| `model/` | the real-number model, its trim gains and their generator, and its testbench |
+| `model/` | the real-number model, its trim gains and coefficient sets with their generators, and its testbench |
 | `signoff/` | the locked limits, the configurations of the IP and of each drawn cell, the pending list, and under `crossings/` the runs outside CI |
 | `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output; `faults/` holds the planted faults |
 | `doc/` | datasheet, design review, design failures, crossings, plots and layout pictures with their scripts |
