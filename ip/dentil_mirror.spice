@@ -99,11 +99,6 @@ xncp1 VCP GMI NCP1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9
 xncp2 NCP1 GMI NCP2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp3 NCP2 GMI VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
-* VGP capacitor to VDD, near 8 pf at the VGP level. the 0.1 pf or so from VGP to VSS (scm drains and wires)
-* made VGP lag the supply by 0.4 % at 100 khz and 1.1 % at 1 mhz, and the trim units passed that to the sinks.
-* its 4 pc of gate charge costs the start-up about 8 us at ss 1.62 v 0 c.
-xgc VDD VGP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-
 * wire estimates, VGP and VCP across the undrawn mirror and on to the trim cell (about 150 um of metal 2)
 * the tracks inside dentil_scm and dentil_trim come from their extraction
 cwgp VGP VSS 15f
