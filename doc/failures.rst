@@ -344,8 +344,18 @@ The first ``psrr`` run read 33.7 dB at 1 kHz but 8.5 dB at 100 kHz and 6.1 dB at
 its least (tt, ``signoff sim signoff/dentil.toml psrr --corner tt_1v80_27C``).
 The filters' gate line VRG follows VDD up to about 100 kHz through its pfet and
 1.7 pF, and every filter couples it into its sink's gate through its gate
-capacitance (1.45% of the ripple on SINK0's gate at 100 kHz). VCP also lagged
-VDD by 1.7% at 100 kHz.
+capacitance (1.45% of the ripple on SINK0's gate at 100 kHz). VRG is now
+charged through a pfet only until VGN is up and is then held at VDD by a
+keep-alive of about 1 nA, so it follows the supply only below about 5 kHz, and
+the same run reads 11.8 dB at 100 kHz and 9.3 dB at its least. A VRG below VDD
+would have served the crossings' row-change miss as well, but held at 1.50 V it
+took the trim settling at fs 1.62 V 0 C to 7.52 us, so VRG stays at VDD at DC.
+An 8 pF pfet capacitor from VGP to VDD raised the 100 kHz figure by another
+2.1 dB (13.9 dB) but cost the start-up 8 us at ss (43.6 us worst over the 20
+mismatch samples against 50 us), so it was left out. A capacitor on VCP gave
+nothing, and with VGP, VCP and VRG made ideal the figure at 1 MHz still stops
+near 13 dB, because the drawn trim cell couples about 0.3 pF from VDD into VGN
+through its pfet junctions and a wire.
 
 Leakage under the solver's floor
 --------------------------------
