@@ -8,11 +8,12 @@ dentil standby: sinks switched off by STBY and woken, also after a start with ST
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vip vdd vddip 0
 
-* STBY high through the supply ramp until 50 us, from 80 us to 100 us, and from 130 us to 200 us
-* EN low from 140 us to 160 us, so the IP also starts from EN with STBY high
+* STBY high through the supply ramp until 50 us, for 0.5 us at 60 us, 2 us at 70 us, 20 us at 80 us, and from 110 us to 180 us
+* EN low from 120 us to 140 us, so the IP also starts from EN with STBY high
 * both through kit inverters with 5 ns edges
-vstandby sb 0 pwl(0 0 50u 0 50.005u {vdd} 80u {vdd} 80.005u 0 100u 0 100.005u {vdd} 130u {vdd} 130.005u 0 200u 0 200.005u {vdd})
-venable eb 0 pwl(0 0 140u 0 140.005u {vdd} 160u {vdd} 160.005u 0)
+vstandby sb 0 pwl(0 0 50u 0 50.005u {vdd} 60u {vdd} 60.005u 0 60.5u 0 60.505u {vdd} 70u {vdd} 70.005u 0 72u 0 72.005u {vdd}
++ 80u {vdd} 80.005u 0 100u 0 100.005u {vdd} 110u {vdd} 110.005u 0 180u 0 180.005u {vdd})
+venable eb 0 pwl(0 0 120u 0 120.005u {vdd} 140u {vdd} 140.005u 0)
 rsb sb insb 1k
 reb eb ineb 1k
 rlow low 0 1k
@@ -50,18 +51,22 @@ xcol7 s7 vdd g7 column
 
 .control
 * steps of 5 ns at most, because the wake's spike at the pin lasts tens of ns
-tran 5n 215u
+tran 5n 195u
 
-* three wakes: after the start from the supply ramp at 50 us, from running at 100 us and after the start from EN at 200 us
+* wakes after the start from the supply ramp, after 0.5 us, 2 us and 20 us of standby, and after the start from EN
 * settled value of each, averaged over the last 4 us before the next event
-let wakes = vector(3)
+let wakes = vector(5)
 let wakes[0] = 50u
-let wakes[1] = 100u
-let wakes[2] = 200u
-let ends = vector(3)
-let ends[0] = 80u
-let ends[1] = 130u
-let ends[2] = 215u
+let wakes[1] = 60.5u
+let wakes[2] = 72u
+let wakes[3] = 100u
+let wakes[4] = 180u
+let ends = vector(5)
+let ends[0] = 60u
+let ends[1] = 70u
+let ends[2] = 80u
+let ends[3] = 110u
+let ends[4] = 195u
 
 let sink_na = 0
 let start_sink_na = 0
@@ -81,16 +86,16 @@ while sink < 8
   * starts with STBY high, from the end of the ramp and from EN rising, each until its wake
   * the peak is the cascode source charging from the column as VCN comes up, the last 10 us show the sink itself
   meas tran ramp_off avg i(vpin{$&sink}) from=40u to=50u
-  meas tran enable_off avg i(vpin{$&sink}) from=190u to=200u
+  meas tran enable_off avg i(vpin{$&sink}) from=170u to=180u
   let start_sink_na = max(start_sink_na, max(abs(ramp_off), abs(enable_off)) * 1e9)
   meas tran ramp_top max i(vpin{$&sink}) from=12u to=50u
   meas tran ramp_bottom min i(vpin{$&sink}) from=12u to=50u
-  meas tran enable_top max i(vpin{$&sink}) from=160u to=200u
-  meas tran enable_bottom min i(vpin{$&sink}) from=160u to=200u
+  meas tran enable_top max i(vpin{$&sink}) from=140u to=180u
+  meas tran enable_bottom min i(vpin{$&sink}) from=140u to=180u
   let start_peak_na = max(start_peak_na, max(max(abs(ramp_top), abs(ramp_bottom)), max(abs(enable_top), abs(enable_bottom))) * 1e9)
 
   let wake = 0
-  while wake < 3
+  while wake < 5
     let from = wakes[wake]
     let to = ends[wake]
     let settle_from = to - 4u
@@ -98,7 +103,7 @@ while sink < 8
     meas tran peak max i(vpin{$&sink}) from=$&from to=$&to
     let outside = abs(current - settled) gt 0.01 * abs(settled)
     let last = vecmax(outside * (time - from) * (time ge from) * (time le to)) * 1e6
-    if wake = 1
+    if wake > 0 & wake < 4
       let wake_us = max(wake_us, last)
       let overshoot = max(overshoot, peak / settled)
     else
