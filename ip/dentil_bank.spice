@@ -83,7 +83,7 @@ xtn TIE RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * hold line, a sink of w=4 split 2.5 over 15.5 under its own cascode, about 0.4 ua
 * the split node sits where a sink's channel, tied at one level, carries its running charge
-* (67 mv at ss 0 c). its current sets how fast HOLD takes up the
+* (67 mv at ss 0 c, 88 mv at ff 85 c). its current sets how fast HOLD takes up the
 * channel charge of the eight sinks in a start with STBY high.
 xrc VDD VCN RT VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xru RT VGN HOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
