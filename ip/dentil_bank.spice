@@ -103,30 +103,13 @@ xrg5 VGN VRG GN5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.
 xrg6 VGN VRG GN6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrg7 VGN VRG GN7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* filter gate line, at VDD for dc but off the supply ripple
-* on VDD through a long pfet alone (a corner near 100 khz), VRG carried the ripple into the sink gates
-* through the filters' gate capacitance, and the sinks rejected only 8.5 db of it at 100 khz (tt).
-* now VRG charges with the supply ramp through xrf, which opens once VGN is up, and a keep-alive of
-* about 1.4 na then holds it at VDD, so that it follows the supply only below about 5 khz.
-
-* start detector, F high until VGN is up
-* xpa has its gate on VCN to draw at most 90 na once started, and xna at eight times a sink's density outruns it
-xpa F VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xna F VGN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* start switch drive, B low until VGN is up
-xpb B F VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xnb B F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* start switch, l=4 so that its channel charge lifts VRG by only a few mv as it opens
-xrf VRG B VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
-
-* keep-alive, 35 na to 50 na copied from VGN into a wide diode, and a long copy of the diode into VRG
-* its 1.4 na is far above the leakage of the gates on VRG. xnk is w=0.55, because the w=0.42 bin has a
-* negative pclm at ss that ngspice refuses.
-xnk K VGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xpd K K VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpk VRG K VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* filter gate line, VDD through three long pfets in series into 1.7 pf, a corner near 40 khz
+* one pfet alone put the corner near 100 khz, and VRG then carried the supply ripple into the sink gates
+* through the filters' gate capacitance. a keep-alive that held VRG at VDD by 1 na slewed at 0.6 mv/us,
+* so after a brown-out or on a slow ramp the filters stayed weak and the sinks took hundreds of us to return
+xrf0 VRG VSS RF1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xrf1 RF1 VSS RF2 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xrf2 RF2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * line capacitor, 1.7 pf
 xcf VSS VRG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
