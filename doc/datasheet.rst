@@ -129,9 +129,9 @@ L 12 of 0.21 Mohm (ff) to 0.66 Mohm (ss) with its gate on the line VRG. A column
 pulled below its compliance takes its sink out of saturation, and that sink's
 gate then draws charge. The filter lets that charge reach VGN only over about a
 microsecond, where the master absorbs it, and keeps it off the other sinks. VRG
-is taken from VDD through a long pfet (W 0.55 L 20) into 1.7 pF, so that a step
-of the supply does not reach the sink gates through the filters' gate
-capacitance. The bank therefore takes VDD as well as VSS. An 11 pF capacitor
+is taken from VDD through three long pfets in series (W 0.55 L 20 each) into
+1.7 pF, a low-pass with its corner near 40 kHz, so that supply ripple and steps
+reach the sink gates through the filters' gate capacitance only in part. The bank therefore takes VDD as well as VSS. An 11 pF capacitor
 (nfet W 80 L 20) sits on VGN, and 18 pF (eight nfet W 15 L 20) on VCN, which
 holds the charge that the cascodes return to VCN as their columns rise again.
 
@@ -143,21 +143,28 @@ lines keep running. Each sink is isolated at both ends. A switch at its drain
 (nfet W 1 L 0.5) sits between the sink and its cascode's source, and a switch
 at its source (nfet W 8 L 0.15, about 100 ohm) connects it to VSS. Both are
 driven by SON, the inverse of STBY, from an inverter in the bank, and both open
-together, so the isolated sink keeps the channel charge that it carries while
-running and its gate barely moves at the wake. VGN, VCN, VRG and the gate
-filters are never switched, so standby leaves the lines that set the current
-where they were.
+together. VGN, VCN, VRG and the gate filters are never switched, so standby
+leaves the lines that set the current where they were.
 
-In the present bank a W 1 L 0.5 nfet capacitor on each sink's source, driven by
-SON, gives the sink about 4 fC as standby begins, because the isolated channel
-would otherwise keep slightly too little charge and the gate would dip at the
-wake. A W 3 L 3 capacitor on each cascode source supplies the charge that the
-sink's drain draws at the wake, which would otherwise come from the column as a
-spike at the pin. The inverter's pull-up is limited by a pfet of W 0.55 L 2, so
-SON rises in 30 ns to 50 ns, slow against a spike at the pin but fast against
-the gate filters, while its fall stays fast so that both ends open at once. The
-source switch degenerates the sink by about 0.2% of its current. The inverter's
-pfet is L 0.5, because at L 0.15 it leaked with STBY high and EN low.
+Two inverter stages after STBY, the signal TIE closes three small switches for
+each sink (nfet W 0.42 L 0.5). Two tie the sink's drain and source to the line
+HOLD, and one ties the cascode's source to VCN. HOLD comes from a replica sink
+of W 4 with its gate on VGN, split into L 2.5 over L 15.5 under its own W 4 L 5
+cascode and carrying about 0.4 uA. The split node sits near the voltage at
+which a channel held at one level carries the charge of a running sink (67 mV
+at ss, 88 mV at ff, against 68 mV and 81 mV found by tying the isolated sink to
+a set level). The state in standby is then fixed. It does not depend on how
+long standby lasted, on a start with STBY high or on leakage, and at the wake
+the sink's gate barely moves. The cascode source held at VCN turns the cascode
+fully off and carries the charge that the sink's drain draws at the wake.
+
+At the wake the ties open first and the switches then close. The inverter's
+pull-up is limited by a pfet of W 0.55 L 1, slow against a spike at the pin
+but fast against the gate filters, because a slower rise made the cascode ring
+as its channel formed. SON's fall stays fast so that both ends open at once.
+The source switch degenerates the sink by about 0.2% of its current. The
+inverter's pfet is L 0.5, because at L 0.15 it leaked with STBY high and EN
+low.
 
 Ports
 -----

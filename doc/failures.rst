@@ -338,16 +338,42 @@ The pull-up of the switch driver at L 0.15 leaked 28 nA at ff 85 C with STBY
 high and EN low, a quarter of the powered-down supply limit. At L 0.5 it leaks
 1.2 nA in the same case, and the ss wake went from 0.42 us to 0.65 us.
 
+Standby state that depended on its history
+-------------------------------------------
+With both ends of each sink simply open, the isolated sink kept whatever charge
+it had. After a start with STBY high it had none, its gate dipped about 166 mV
+at the wake and the wake took 2.2 us to 3.6 us. After only 0.5 us of standby at
+ss the overshoot was 1.55, because the cascode source had not yet risen, and
+after 2 ms at ff 85 C it was 1.27, because the isolated sink drifted through
+the source switch's leakage. In standby both ends of every sink are now tied to
+a line HOLD, set by a replica sink split along its length, and each cascode
+source to VCN, so the state at the wake is always the same. A first replica of
+W 1 (about 0.1 uA) could not absorb the channel charge of the eight sinks as
+VGN rose in a start with STBY high, so HOLD jumped to 340 mV and the start wake
+took 3.2 us at ss. At W 4 it reads 0.07 us. A small capacitor on each cascode
+source, driven by a fast line, kicked the pin to 1.4 to 2 times its current
+through the cascode, and was replaced by the tie to VCN. With that tie, a
+switch rise slowed by an L 2 to L 4 limiter made the cascode ring as its channel
+formed (peaks of 1.14 to 1.23 at ss), so the limiter is L 1. Switches across
+the gate filters, held on for 0.5 us after the wake, slowed the ss wake from
+0.12 us to 0.92 us and were dropped.
+
 Supply rejection above 100 kHz
 ------------------------------
 The first ``psrr`` run read 33.7 dB at 1 kHz but 8.5 dB at 100 kHz and 6.1 dB at
 its least (tt, ``signoff sim signoff/dentil.toml psrr --corner tt_1v80_27C``).
 The filters' gate line VRG follows VDD up to about 100 kHz through its pfet and
 1.7 pF, and every filter couples it into its sink's gate through its gate
-capacitance (1.45% of the ripple on SINK0's gate at 100 kHz). VRG is now
-charged through a pfet only until VGN is up and is then held at VDD by a
-keep-alive of about 1 nA, so it follows the supply only below about 5 kHz, and
-the same run reads 11.8 dB at 100 kHz and 9.3 dB at its least. A VRG below VDD
+capacitance (1.45% of the ripple on SINK0's gate at 100 kHz). VRG was then
+charged through a pfet only until VGN was up and held at VDD by a keep-alive of
+about 1 nA, so it followed the supply only below about 5 kHz, and the same run
+read 11.8 dB at 100 kHz and 9.3 dB at its least. But the keep-alive slewed VRG
+at only 0.6 mV/us, so after a brown-out, or on a slow supply ramp, the filters
+stayed weak long after the core had restarted. In the model bench's supply
+sweep (1 mV/us back up from 0.6 V) the sinks were still at a tenth of their
+current at 1.4 V, and the bench failed. VRG now comes from VDD through three
+long pfets in series, a corner near 40 kHz, which restarts with the core and
+reads 10.5 dB at 100 kHz and 8.5 dB at its least (tt). A VRG below VDD
 would have served the crossings' row-change miss as well, but held at 1.50 V it
 took the trim settling at fs 1.62 V 0 C to 7.52 us, so VRG stays at VDD at DC.
 An 8 pF pfet capacitor from VGP to VDD raised the 100 kHz figure by another

@@ -311,18 +311,19 @@ sink rises above 1.1 times it. EN low overrides STBY.
 
 Each sink of the bank has a switch at its drain, between it and its cascode, and
 a second one at its source to VSS. Both are driven by the inverse of STBY from
-an inverter in the bank and open together, so the isolated sink keeps the
-channel charge that it carries while running and its gate barely moves at the
-wake. Neither gate line is switched. In the present bank a small nfet
-capacitor on each sink's source gives it about 4 fC as standby begins, a
-W 3 L 3 capacitor on each cascode source supplies the charge that the sink's
-drain draws at the wake, and the inverter's pull-up is limited so that the
-switches close over 30 ns to 50 ns. The source switch is about 100 ohm and costs
-about 0.2% of the current.
+an inverter in the bank and open together. Two inverter stages later, small
+switches tie both ends of every sink to a line HOLD and every cascode source to
+VCN. HOLD comes from a replica sink on VGN, split along its length at the point
+whose channel voltage gives a channel tied at one level the charge that a
+running sink carries (67 mV at ss, 88 mV at ff). The standby state is therefore
+the same after any length of standby and after a start with STBY high, leakage
+cannot move it, and the sink's gate barely moves at the wake. Neither gate line
+is switched. At the wake the ties open before the switches close, and the
+switches close over a few tens of nanoseconds. The source switch is about
+100 ohm and costs about 0.2% of the current. The replica carries about 0.4 uA.
 
-A start with STBY high leaves the sinks off, apart from a peak of a few nA as
-the cascode sources charge from the columns. The wake that follows such a
-start is slower than a wake from running (see Results).
+A start with STBY high leaves the sinks off, and the wake that follows it meets
+the same limits as a wake from running.
 
 ## Trim changes and row changes
 
