@@ -10,8 +10,8 @@ dentil trim_block: sink current at codes 0 and 31 over code 16, against the trim
 .option num_threads=1 method=gear
 
 * trim table entries at codes 0 and 31 (trim/table.tcl, whole IP at tt)
-.csparam gain_low = 0.600010
-.csparam gain_high = 1.374987
+.csparam gain_low = 0.600420
+.csparam gain_high = 1.373925
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vip vdd vddip 0

@@ -81,11 +81,14 @@ test model-1 {the model passes its testbench} -body {
     run_testbench $gains
 } -result PASS
 
+# the expected message follows the committed table, which make table renews
+set gain9 [dict get $::trim::table 9]
 test model-2 {a gain off by 1e-5 fails} -body {
     set table $::trim::table
-    dict set table 9 [expr {[dict get $table 9] * 1.00001}]
+    dict set table 9 [expr {$gain9 * 1.00001}]
     run_testbench [gains_file off.txt $table]
-} -returnCodes error -match glob -result {*FAIL: code 9: SINK0 gain 0.825004, table 0.825012 *}
+} -returnCodes error -match glob \
+    -result [format {*FAIL: code 9: SINK0 gain %.6f, table %.6f *} $gain9 [expr {$gain9 * 1.00001}]]
 
 test model-3 {a table without code 31 fails} -body {
     run_testbench [gains_file short.txt [lrange $::trim::table 0 end-2]]

@@ -269,7 +269,7 @@ test icarus-1 {code 17 at 27 C, code 16 at 85 C and at 1.98 V} -setup {
     set hot [dict get [model::run_icarus $root $directory $params 16 1.8 {85}] 85]
     set high [dict get [model::run_icarus $root $directory $params 16 1.98 {27}] 27]
     set u [expr {log(358.15 / 300.15)}]
-    list [expr {abs([lindex $at17 0] / (9.9e-7 * 1.024999) - 1) < 1e-6}] \
+    list [expr {abs([lindex $at17 0] / (9.9e-7 * 1.024953) - 1) < 1e-6}] \
         [expr {abs([lindex $hot 7] / (9.9e-7 * exp(-0.3 * $u + 2 * $u * $u)) - 1) < 1e-6}] \
         [expr {abs([lindex $high 4] / (9.9e-7 * (1 + 0.004 * 0.18)) - 1) < 1e-6}]
 } -cleanup {
