@@ -400,3 +400,18 @@ the chain, so the kick froze after a ramp (``model_dip`` read 5.5% at ss in one
 run). The model now keeps one pending tick with 1 ps of slack, and it reads the
 trim pins directly, since a continuous assignment made it read the code one
 event late.
+
+Trim table behind the bank
+--------------------------
+The trim table was generated before the bank had its standby switches. The
+source switch of each sink (about 100 ohm) degenerates it by about 0.14% at
+1 uA, less at lower codes, so the sink current no longer follows the master
+exactly in ratio, and the gains moved by 0.07% at code 0 and 0.08% at code 31.
+The clean-clone CI run on commit d82521b passed ``signoff/dentil.toml`` but
+failed ``signoff/dentil_trim.toml``, whose ``trim_gain`` read 0.077% to 0.085%
+against 0.05%. ``make table`` regenerated the table and the model's gains, the
+``trim_block`` deck took the new entries at codes 0 and 31, and the same
+configuration then read 0.00005% to 0.0104% (``signoff run
+signoff/dentil_trim.toml``). The model testbench's check of the gains against
+(24 + code) / 40 is now 0.1% wide instead of 0.01%, because the circuit's law
+departs from it by 0.08% at code 31.
