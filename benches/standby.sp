@@ -52,6 +52,7 @@ xcol7 s7 vdd g7 column
 .control
 * steps of 5 ns at most, because the wake's spike at the pin lasts tens of ns
 tran 5n 195u
+set raw = $curplot
 
 * wakes after the start from the supply ramp, after 0.5 us, 2 us and 20 us of standby, and after the start from EN
 * settled value of each, averaged over the last 4 us before the next event
@@ -67,17 +68,17 @@ let ends[1] = 70u
 let ends[2] = 80u
 let ends[3] = 110u
 let ends[4] = 195u
+let settled_all = vector(40)
 
 let sink_na = 0
 let start_sink_na = 0
 let start_peak_na = 0
 let wake_us = 0
-let overshoot = 0
 let start_wake_us = 0
-let start_overshoot = 0
 let sink = 0
 while sink < 8
   let current = i(vpin{$&sink})
+  let charge{$&sink} = integ(current)
 
   * standby from running, the last 2 us before the wake
   meas tran held avg i(vpin{$&sink}) from=98u to=100u
@@ -100,15 +101,13 @@ while sink < 8
     let to = ends[wake]
     let settle_from = to - 4u
     meas tran settled avg i(vpin{$&sink}) from=$&settle_from to=$&to
-    meas tran peak max i(vpin{$&sink}) from=$&from to=$&to
+    let settled_all[sink * 5 + wake] = settled
     let outside = abs(current - settled) gt 0.01 * abs(settled)
     let last = vecmax(outside * (time - from) * (time ge from) * (time le to)) * 1e6
     if wake > 0 & wake < 4
       let wake_us = max(wake_us, last)
-      let overshoot = max(overshoot, peak / settled)
     else
       let start_wake_us = max(start_wake_us, last)
-      let start_overshoot = max(start_overshoot, peak / settled)
     end
     let wake = wake + 1
   end
@@ -117,6 +116,37 @@ end
 
 meas tran held_ip avg i(vip) from=98u to=100u
 let idd_ua = abs(held_ip) * 1e6
+
+* peaks after each wake from the pin charge over 5 ns steps. as the switches close, the solver puts
+* single points of up to 20 times the sink current at the pin that carry almost no charge and move
+* with the step, and runs with 0.5 ns steps show none of them.
+linearize charge0 charge1 charge2 charge3 charge4 charge5 charge6 charge7
+set lin = $curplot
+let last_index = length(time) - 1
+let head_index = last_index - 1
+let overshoot = 0
+let start_overshoot = 0
+let sink = 0
+while sink < 8
+  let charge = charge{$&sink}
+  let rate = (charge[1,$&last_index] - charge[0,$&head_index]) / 5n
+  let wake = 0
+  while wake < 5
+    let first = floor({$raw}.wakes[wake] / 5n + 0.5)
+    let final = floor({$raw}.ends[wake] / 5n + 0.5) - 1
+    let peak = vecmax(rate[$&first,$&final]) / {$raw}.settled_all[sink * 5 + wake]
+    if wake > 0 & wake < 4
+      let overshoot = max(overshoot, peak)
+    else
+      let start_overshoot = max(start_overshoot, peak)
+    end
+    let wake = wake + 1
+  end
+  let sink = sink + 1
+end
+setplot $raw
+let overshoot = {$lin}.overshoot
+let start_overshoot = {$lin}.start_overshoot
 
 print sink_na
 print idd_ua

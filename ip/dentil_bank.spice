@@ -81,13 +81,16 @@ xrn RUN STBY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xtp TIE RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtn TIE RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold line, a sink of w=4 split 2.5 over 15.5 under its own cascode, about 0.4 ua
-* the split node sits where a sink's channel, tied at one level, carries its running charge
-* (67 mv at ss 0 c, 88 mv at ff 85 c). its current sets how fast HOLD takes up the
-* channel charge of the eight sinks in a start with STBY high.
-xrc VDD VCN RT VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xru RT VGN HOLD VSS sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrl HOLD VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=15.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold line, a replica sink of w=32 split 27.75 over 8.25 under its own cascode, about 1.6 ua
+* a channel tied at one level carries a running sink's charge at 66.5 mv at 0 c, 71 mv at 27 c
+* and 81 mv at 85 c, nearly whatever the process and supply. the split node of a replica of l=36
+* follows that within about 1 mv, where the first replica of l=18 read 7 mv high at 85 c.
+* w=32 holds HOLD stiff enough that the eight sinks' drains, tied to it as standby begins, have
+* let go of it by the end of 0.5 us of standby. its gate, about 6 pf, is counted in VGN's capacitance.
+xrc VDD VCN RT VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xru RT VGN HOLD VSS sky130_fd_pr__nfet_01v8 w=32 l=8.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrl0 HOLD VGN RL VSS sky130_fd_pr__nfet_01v8 w=32 l=13.875 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrl1 RL VGN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=13.875 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * sink gate filters, w=0.42 l=12 of 0.21 mohm (ff) to 0.66 mohm (ss) against each sink's own gate
 * a column pulled below 0.4 v takes its sink out of saturation, and that sink's gate then draws its
@@ -114,9 +117,9 @@ xrf2 RF2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68
 * line capacitor, 1.7 pf
 xcf VSS VRG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VGN capacitor, 11 pf, which cuts the part of the row-change dip that the filters pass
-* while a code change still settles well inside 5 us
-xdg VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* VGN capacitor, 5 pf, with the hold replica's gate about 11 pf, which cuts the part of the
+* row-change dip that the filters pass while a code change still settles well inside 5 us
+xdg VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * the seven cascodes return their channel charge to VCN as their columns rise again, and 18 pf holds that kick
 * near 12 mv (the eighth sink 2.7 % high at ss 0 c) while VCN still charges in about 5 us at start-up
