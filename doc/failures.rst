@@ -415,3 +415,34 @@ configuration then read 0.00005% to 0.0104% (``signoff run
 signoff/dentil_trim.toml``). The model testbench's check of the gains against
 (24 + code) / 40 is now 0.1% wide instead of 0.01%, because the circuit's law
 departs from it by 0.08% at code 31.
+
+Hold line off over temperature
+------------------------------
+The crossings, run with the standby bench for the first time on commit
+d41d2b5 (``make crossings``), failed all four wake rows. The wake took 1.02 us
+at ff 1.62 V 85 C and 0.99 us at fs 1.62 V 0 C, and the peak after the wake
+read 1.24 at sf 1.98 V 85 C and 1.19 at fs 1.98 V 85 C. With HOLD replaced by
+an ideal source, the level at which a tied channel carries a running sink's
+charge came out at 66.5 mV at 0 C, 71 mV at 27 C and 81 mV at 85 C at every
+process and supply, and the wake then took 0.05 us to 0.08 us everywhere. The
+replica of W 4 and L 18 (split 15.5 over 2.5) read 67 mV, 73 mV and 88 mV, so
+its gate dipped about 6 mV at every wake at 85 C, and its 0.4 uA let the
+eight drains lift HOLD by 20 mV as standby began, which after only 0.5 us of
+standby still showed at the wake at 0 C. A scan of split replicas at 0 C,
+27 C and 85 C showed that a longer replica follows the needed level more
+closely, and the replica is now W 32 and L 36, split 27.75 over 8.25 (66.0 mV,
+70.7 mV and 81.4 mV, 1.6 uA). Its gate takes about 6 pF of VGN's capacitor,
+which shrank from W 80 to W 35, so the code change and the row change settle as
+before.
+
+Peaks at the pin between solver steps
+-------------------------------------
+The same crossings read the peak after a wake at 1.2 to 1.3 at 1.98 V 85 C.
+Run again with 0.5 ns steps, the peak was 1.001 to 1.002. At the bench's 5 ns
+steps the solver cuts its step to a few picoseconds as the switches close and
+puts single points of up to 20 times the sink current at the pin, which carry
+almost no charge. Tighter tolerances, first-order integration, a tighter
+truncation error and forced time points each moved these points but none
+removed them, and a slower switch rise gave a true peak of 1.08 at ss. The
+standby bench now takes each peak from the pin charge over 5 ns steps, which
+agrees with the 0.5 ns runs to within 0.005 at every corner and crossing.
