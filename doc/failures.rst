@@ -444,5 +444,7 @@ puts single points of up to 20 times the sink current at the pin, which carry
 almost no charge. Tighter tolerances, first-order integration, a tighter
 truncation error and forced time points each moved these points but none
 removed them, and a slower switch rise gave a true peak of 1.08 at ss. The
-standby bench now takes each peak from the pin charge over 5 ns steps, which
-agrees with the 0.5 ns runs to within 0.005 at every corner and crossing.
+standby bench now takes each peak from the pin charge over 5 ns steps. On the
+new hold line that reads 1.001 to 1.007 at the three corners and the eight
+crossings (schematic, outside signoff), and 1.001 and 1.002 at ff and tt
+1.98 V 85 C, where the 0.5 ns runs read 1.001 and 1.002.
