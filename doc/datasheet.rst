@@ -131,9 +131,11 @@ gate then draws charge. The filter lets that charge reach VGN only over about a
 microsecond, where the master absorbs it, and keeps it off the other sinks. VRG
 is taken from VDD through three long pfets in series (W 0.55 L 20 each) into
 1.7 pF, a low-pass with its corner near 40 kHz, so that supply ripple and steps
-reach the sink gates through the filters' gate capacitance only in part. The bank therefore takes VDD as well as VSS. An 11 pF capacitor
-(nfet W 80 L 20) sits on VGN, and 18 pF (eight nfet W 15 L 20) on VCN, which
-holds the charge that the cascodes return to VCN as their columns rise again.
+reach the sink gates through the filters' gate capacitance only in part. The
+bank therefore takes VDD as well as VSS. VGN carries 11 pF, about 5 pF of
+capacitor (nfet W 35 L 20) and about 6 pF of gate of the standby hold replica,
+and VCN 18 pF (eight nfet W 15 L 20), which holds the charge that the cascodes
+return to VCN as their columns rise again.
 
 Standby
 ~~~~~~~
@@ -148,15 +150,19 @@ leaves the lines that set the current where they were.
 
 Two inverter stages after STBY, the signal TIE closes three small switches for
 each sink (nfet W 0.42 L 0.5). Two tie the sink's drain and source to the line
-HOLD, and one ties the cascode's source to VCN. HOLD comes from a replica sink
-of W 4 with its gate on VGN, split into L 2.5 over L 15.5 under its own W 4 L 5
-cascode and carrying about 0.4 uA. The split node sits near the voltage at
-which a channel held at one level carries the charge of a running sink (67 mV
-at ss, 88 mV at ff, against 68 mV and 81 mV found by tying the isolated sink to
-a set level). The state in standby is then fixed. It does not depend on how
-long standby lasted, on a start with STBY high or on leakage, and at the wake
-the sink's gate barely moves. The cascode source held at VCN turns the cascode
-fully off and carries the charge that the sink's drain draws at the wake.
+HOLD, and one ties the cascode's source to VCN. A channel held at one level
+carries the charge of a running sink at 66.5 mV at 0 C, 71 mV at 27 C and
+81 mV at 85 C, found by tying the isolated sinks to a source at the three
+corners and the eight crossings, and the level hardly moves with process or
+supply. HOLD comes from a replica sink of W 32 with its gate on VGN, split into
+L 8.25 over L 27.75 under its own W 32 L 5 cascode and carrying about 1.6 uA.
+Its split node reads 66.0 mV, 70.7 mV and 81.4 mV at the same temperatures. A
+replica of L 18 read 7 mV high at 85 C, and one of 0.4 uA let the eight
+drains lift HOLD by 20 mV as standby began. The state in standby is then
+fixed. It does not depend on how long standby lasted, on a start with STBY
+high or on leakage, and at the wake the sink's gate barely moves. The cascode
+source held at VCN turns the cascode fully off and carries the charge that the
+sink's drain draws at the wake.
 
 At the wake the ties open first and the switches then close. The inverter's
 pull-up is limited by a pfet of W 0.55 L 1, slow against a spike at the pin
@@ -1562,21 +1568,18 @@ The IP still draws its own supply current.
 
 At the wake both ends of every sink close together, and each sink returns to
 the current that VGN and VCN kept. The ``standby`` bench holds STBY high for
-20 us while running and senses every sink at its pin. Every sink was back
-within 1% of its settled current in under 1 us at every corner, slowest at ss
-and 0 C, and well under 1.1 times that current at its peak (see Electrical
-characteristics, run STB).
+0.5 us, 2 us and 20 us while running and senses every sink at its pin. Every
+sink was back within 1% of its settled current within 0.36 us at every corner,
+and it never rose above 1.01 times that current (see Electrical
+characteristics, run CI). The crossings give the same within 0.42 us (see
+Crossings).
 
 EN low overrides STBY. With EN low every sink is off and the core is powered
 down whatever the level of STBY. If the IP starts, from the supply or from EN,
-with STBY high, the sinks stay off through the start, apart from a peak of a
-few nA while the cascode sources charge from the columns as VCN rises. The wake
-after such a start is slower, and it misses the 1 us of the project's row at
-every corner (see Electrical characteristics, run STB). That row is printed as
-a stretch row and gates nothing. After such a start the isolated sink has never
-carried its channel charge, so its gate dips as the channel forms and recovers
-through the gate filter. Where a fast first wake matters, STBY should be held
-low through the start and raised once the sinks have settled.
+with STBY high, the sinks stay off through the start, apart from a peak of
+under 1 nA while the cascode sources charge from the columns as VCN rises. The
+ties hold each sink at HOLD through the start, so the first wake after it meets
+the same limits as a wake from running.
 
 Mismatch
 ~~~~~~~~

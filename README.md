@@ -313,14 +313,17 @@ Each sink of the bank has a switch at its drain, between it and its cascode, and
 a second one at its source to VSS. Both are driven by the inverse of STBY from
 an inverter in the bank and open together. Two inverter stages later, small
 switches tie both ends of every sink to a line HOLD and every cascode source to
-VCN. HOLD comes from a replica sink on VGN, split along its length at the point
-whose channel voltage gives a channel tied at one level the charge that a
-running sink carries (67 mV at ss, 88 mV at ff). The standby state is therefore
-the same after any length of standby and after a start with STBY high, leakage
-cannot move it, and the sink's gate barely moves at the wake. Neither gate line
-is switched. At the wake the ties open before the switches close, and the
-switches close over a few tens of nanoseconds. The source switch is about
-100 ohm and costs about 0.2% of the current. The replica carries about 0.4 uA.
+VCN. A channel tied at one level carries the charge of a running sink at
+66.5 mV at 0 C, 71 mV at 27 C and 81 mV at 85 C, nearly whatever the process
+and supply. HOLD is the split node of a replica sink on VGN (W 32, L 36, split
+27.75 over 8.25), which follows that level within about 1 mV and carries about
+1.6 uA, so that it stays stiff while the eight drains are tied to it. The
+standby state is therefore the same after any length of standby and after a
+start with STBY high, leakage cannot move it, and the sink's gate barely moves
+at the wake. Neither gate line is switched. At the wake the ties open before
+the switches close, and the switches close over a few tens of nanoseconds. The
+source switch is about 100 ohm and costs about 0.2% of the current, and the
+trim table is taken through it.
 
 A start with STBY high leaves the sinks off, and the wake that follows it meets
 the same limits as a wake from running.
@@ -338,7 +341,8 @@ At a row change of the sensor every column steps at once. VCN carries 18 pF of
 MOS capacitance and 2 uA of diode current. Each sink's gate is fed from VGN
 through its own long nfet, so that a sink whose column is pulled out of
 compliance takes its gate charge through that filter and not from the other
-sinks, and VGN keeps one 11 pF capacitor (the `column_step` rows). The filters'
+sinks, and VGN keeps 11 pF, a capacitor and the gate of the standby hold
+replica (the `column_step` rows). The filters'
 gate line VRG is VDD through a long pfet into a MOS capacitor, so a supply step
 does not reach the sink gates through the filters. A larger capacitor on VGN
 alone would have slowed a code change past 5 us.
