@@ -69,10 +69,12 @@ Configuration
 -------------
 
 ``signoff/crossings/crossings.toml`` runs the ``function``, ``startup``,
-``compliance``, ``trim_step`` and ``column_step`` benches at the eight corners. A configuration cannot include the
+``compliance``, ``trim_step``, ``column_step`` and ``standby`` benches at the
+eight corners. A configuration cannot include the
 locked limits, whose corners are fixed, so it restates the rows of
 ``signoff/dentil.toml`` that these benches feed, with the specification's
-limits, and the project's own rows of the two step benches with their limits.
+limits, and the project's own rows of the two step benches and of standby with
+their limits.
 The start-up rows run at the corner's own supply and not at 1.62 V.
 ``function_typical`` and ``supply_current`` are printed but gate nothing,
 because the specification holds them at typical, 1.8 V and 27 C only.
@@ -80,10 +82,11 @@ because the specification holds them at typical, 1.8 V and 27 C only.
 Results
 -------
 
-Every figure below is from the schematic netlists of commit 4bb7867, made by
-``make crossings`` (``signoff run signoff/crossings/crossings.toml``) at the
-corner of its column. Every figure meets its limit except ``column_step_settle``
-at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
+Every figure below is from the schematic netlists of commit 6d26699, made by
+``signoff run signoff/crossings/crossings.toml -j 3`` (the configuration that
+``make crossings`` runs) at the corner of its column. Every figure meets its
+limit except ``column_step_settle`` at ss 1.98 V 0 C and fs 1.98 V 85 C, which
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +103,13 @@ at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
      - tt 1.98 V 85 C
    * - ``function_corners`` (%)
      - 2
-     - 0.010
-     - 0.020
+     - 0.011
+     - 0.021
      - 0.012
      - 0.019
      - 0.011
-     - 0.017
-     - 0.011
+     - 0.018
+     - 0.012
      - 0.018
    * - ``sbs_headroom`` (mV)
      - 150 or more
@@ -120,44 +123,44 @@ at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
      - 752
    * - ``function_typical`` (%), printed
      - 5
-     - 2.79
-     - 1.49
-     - 0.08
-     - 1.69
-     - 0.45
-     - 1.31
-     - 0.16
-     - 1.53
+     - 2.55
+     - 1.68
+     - 0.14
+     - 1.50
+     - 0.67
+     - 1.11
+     - 0.37
+     - 1.33
    * - ``supply_current`` (uA), printed
      - 32
-     - 24.0
-     - 23.1
-     - 23.3
-     - 23.8
-     - 23.2
-     - 23.7
-     - 23.3
-     - 23.8
+     - 25.6
+     - 24.7
+     - 25.0
+     - 25.4
+     - 24.9
+     - 25.4
+     - 24.9
+     - 25.4
    * - ``startup`` (us)
      - 50
-     - 25.2
-     - 20.7
-     - 33.5
-     - 20.5
-     - 27.5
-     - 19.2
-     - 29.8
-     - 19.8
+     - 25.6
+     - 21.0
+     - 33.7
+     - 20.8
+     - 28.0
+     - 19.5
+     - 30.1
+     - 20.1
    * - ``start_overshoot``
      - 1.2
-     - 1.002
-     - 1.002
-     - 1.002
+     - 1.005
+     - 1.004
      - 1.003
+     - 1.007
      - 1.001
-     - 1.002
-     - 1.002
-     - 1.002
+     - 1.005
+     - 1.003
+     - 1.006
    * - ``startup_final`` (%)
      - 2
      - 0
@@ -174,30 +177,30 @@ at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
      - 0.22
      - 0.22
      - 0.27
-     - 0.21
+     - 0.22
      - 0.27
-     - 0.21
+     - 0.22
      - 0.27
    * - ``powerdown_supply`` (nA)
      - 100
-     - 1.35
-     - 0.91
-     - 0.69
-     - 1.61
-     - 0.71
-     - 1.51
-     - 0.70
-     - 1.53
+     - 1.50
+     - 1.12
+     - 0.82
+     - 1.77
+     - 0.94
+     - 1.60
+     - 0.88
+     - 1.65
    * - ``compliance`` (%)
      - 1
+     - 0.052
+     - 0.043
+     - 0.052
      - 0.049
-     - 0.042
-     - 0.050
+     - 0.046
+     - 0.046
+     - 0.048
      - 0.047
-     - 0.044
-     - 0.044
-     - 0.047
-     - 0.045
    * - ``trim_step_overshoot``
      - 1.1
      - 1.0001
@@ -211,43 +214,113 @@ at ss 1.98 V 0 C and fs 1.98 V 85 C, which stands in ``signoff/pending``.
    * - ``trim_step_undershoot``
      - 0.9 or more
      - 0.994
-     - 0.992
+     - 0.991
      - 0.989
-     - 0.992
-     - 0.992
+     - 0.991
      - 0.993
+     - 0.992
      - 0.991
      - 0.992
    * - ``trim_step_settle`` (us)
      - 5
-     - 3.27
-     - 2.66
+     - 3.31
+     - 2.70
+     - 3.05
+     - 2.93
+     - 3.85
      - 3.02
-     - 2.88
-     - 3.84
-     - 2.97
-     - 3.30
-     - 2.92
+     - 3.33
+     - 2.96
    * - ``column_step_deviation`` (%)
      - 5
-     - 1.78
-     - 2.74
-     - 1.86
-     - 1.56
-     - 3.03
-     - 2.28
-     - 2.43
-     - 2.05
+     - 1.91
+     - 2.95
+     - 1.96
+     - 1.66
+     - 3.23
+     - 2.48
+     - 2.58
+     - 2.21
    * - ``column_step_settle`` (us)
      - 0.5
-     - 0.035
-     - 1.695
-     - 0.030
+     - 0.043
+     - 1.715
+     - 0.038
      - 0.035
      - 0.055
-     - 1.755
-     - 0.036
+     - 1.795
+     - 0.046
      - 0.042
+   * - ``standby_sink`` (nA)
+     - 1
+     - 0.030
+     - 0.017
+     - 0.012
+     - 0.016
+     - 0.018
+     - 0.032
+     - 0.015
+     - 0.030
+   * - ``standby_wake`` (us)
+     - 1
+     - 0.39
+     - 0.20
+     - 0.24
+     - 0.33
+     - 0.32
+     - 0.32
+     - 0.26
+     - 0.32
+   * - ``standby_overshoot``
+     - 1.1
+     - 1.002
+     - 1.006
+     - 1.003
+     - 1.002
+     - 1.004
+     - 1.002
+     - 1.003
+     - 1.002
+   * - ``standby_supply`` (uA), printed
+     - none
+     - 17.4
+     - 16.8
+     - 17.0
+     - 17.3
+     - 16.9
+     - 17.3
+     - 17.0
+     - 17.3
+   * - ``standby_start_sink`` (nA)
+     - 1
+     - 0.012
+     - 0.008
+     - 0.006
+     - 0.014
+     - 0.009
+     - 0.016
+     - 0.007
+     - 0.014
+   * - ``standby_start_wake`` (us)
+     - 1
+     - 0.23
+     - 0.05
+     - 0.07
+     - 0.06
+     - 0.06
+     - 0.05
+     - 0.06
+     - 0.06
+   * - ``standby_start_overshoot``
+     - 1.1
+     - 1.002
+     - 1.006
+     - 1.003
+     - 1.002
+     - 1.004
+     - 1.002
+     - 1.003
+     - 1.002
 
 The row change misses its settling time at the two crossings that pair 1.98 V
 with a slow nfet threshold or a cold die. The filters between VGN and the sink
@@ -256,11 +329,11 @@ conduct about twice as hard as at 1.62 V. SINK0 then stays 1.1% to 1.25% away
 for about 1.7 us while the stepping columns fall, and again after they rise, as
 their sinks leave and re-enter saturation and their gate charge moves through
 VGN. At 1.62 V the trim settling, not the row change, is the tight figure
-(3.84 us at fs 1.62 V 0 C here, 4.20 us at ss on the extracted core in CI), so
-the filters cannot simply be made slower. Three changes were tried on scratch
-copies of the schematic, each judged by the ``column_step`` bench at ss 1.98 V
-0 C and fs 1.98 V 85 C and the ``trim_step`` bench at fs 1.62 V 0 C, sf 1.62 V
-0 C and ss 1.62 V 0 C:
+(3.85 us at fs 1.62 V 0 C here, 4.23 us at ss on the extracted core in CI),
+so the filters cannot simply be made slower. Three changes were tried on
+scratch copies of the schematic of commit b0e5c29, before the STBY pin, each
+judged by the ``column_step`` bench at ss 1.98 V 0 C and fs 1.98 V 85 C and the
+``trim_step`` bench at fs 1.62 V 0 C, sf 1.62 V 0 C and ss 1.62 V 0 C:
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +341,7 @@ copies of the schematic, each judged by the ``column_step`` bench at ss 1.98 V
    * - Change
      - Row change settling, ss 1.98 V 0 C and fs 1.98 V 85 C
      - Trim settling, fs, sf and ss at 1.62 V 0 C
-   * - none (this design)
+   * - none (the design of that commit)
      - 1.69 us and 1.75 us
      - 3.84 us, 3.02 us and 3.74 us
    * - filters W 0.42 L 16 instead of L 12

@@ -26,8 +26,8 @@ Features
 - Standby pin that turns every sink off while the reference keeps running, and
   brings the sinks back within 1% in under 1 us.
 - Supply 1.62 V to 1.98 V, temperature 0 C to 85 C.
-- 23.3 uA total supply current with the eight sinks at tt, 1.8 V, 27 C, of which
-  15.3 uA is the IP's own (see Electrical characteristics).
+- 24.9 uA total supply current with the eight sinks at tt, 1.8 V, 27 C, of which
+  17.0 uA is the IP's own (see Electrical characteristics).
 - No clock or register of its own. EN, STBY and the trim bits are CMOS levels
   from the sensor's registers.
 
@@ -285,7 +285,7 @@ The figures in the tables below name the run that made them, by key:
      - Netlist
    * - CI
      - ``signoff run signoff/dentil.toml``, run by ``.ci/run`` (``make test``)
-       in a clean clone of commit 4bb7867
+       in a clean clone of commit 1be8a86
      - extracted core: ``dentil_scm`` and ``dentil_trim`` from their Magic
        extraction (capacitance only), the mirror, start-up and bank as
        schematic with junction areas and estimated wire loads
@@ -296,38 +296,28 @@ The figures in the tables below name the run that made them, by key:
      - ``signoff run signoff/dentil_trim.toml``, in the same CI run
      - ``dentil_trim`` extracted, the other leaves schematic
    * - SCH
-     - ``signoff run --only spec -j 4`` on a copy of ``signoff/dentil.toml``
-       without its two ``layout`` keys, same commit
+     - ``signoff run --only spec -j 2`` on a copy of ``signoff/dentil.toml``
+       without its two ``layout`` keys, commit b9655be
      - schematic
    * - XNG
-     - ``signoff run signoff/crossings/crossings.toml`` (``make crossings``),
-       same commit
+     - ``signoff run signoff/crossings/crossings.toml -j 3`` (the
+       configuration that ``make crossings`` runs), commit 6d26699
      - schematic
-   * - STB
-     - ``signoff sim signoff/dentil.toml standby --samples 0 -j 2``, and
-       ``signoff sim`` of the ``compliance``, ``function`` and
-       ``column_step`` benches, on commit 8d70df4
-     - extracted core as in run CI, with the present standby switches
-   * - FIG
-     - ``signoff sim signoff/dentil.toml noise psrr output --corner
-       tt_1v80_27C,ss_1v62_0C,ff_1v98_85C --samples 0 -j 2``, and ``signoff
-       sim`` of the ``leakage`` bench, on commit 8c943f1
-     - extracted core as in run CI, with the first-cut standby switch
    * - PLT
-     - ``make plots`` on commit 8c943f1
-     - extracted core as in run CI, with the first-cut standby switch
+     - ``make plots``, commit 6d26699
+     - extracted core as in run CI
    * - MOD
-     - ``tclsh model/make_corners.tcl 2`` on commit 8b51be8, which runs
-       ``signoff sim signoff/dentil.toml model --corner CORNER --samples 0 -j
-       1`` at each corner
-     - the model against the extracted core of commit 17577e8, with the
-       first-cut standby switch
+     - ``tclsh model/make_corners.tcl 3`` (``make model-params``) on commit
+       b9655be, which runs ``signoff sim signoff/dentil.toml model --corner
+       CORNER --samples 0 -j 1`` at each corner and wrote the
+       ``model/dentil_corners.svh`` of commit adaf01d
+     - the model against the extracted core
 
-Commit 4bb7867 of runs CI, SCM, TRM, SCH and XNG predates the STBY pin. Runs
-STB, FIG, PLT and MOD are later, each on the circuit that it names, and were
-not made as one CI run. The first-cut standby switch lowered the sink current
-by about 2% and steepened its supply law, and the present switch costs about
-0.2%.
+Commits b9655be to 1be8a86 differ only in the model's coefficient sets, the
+documents and the crossings' configuration, so every run is on the same
+circuits. CI runs the ``standby``, ``noise``, ``psrr``, ``output``,
+``leakage`` and ``model`` benches as well, so their figures are those of run
+CI.
 
 The corners are tt 1.8 V 27 C (``tt_1v80_27C``), ss 1.62 V 0 C
 (``ss_1v62_0C``) and ff 1.98 V 85 C (``ff_1v98_85C``), each with the supply and
@@ -354,54 +344,54 @@ row is marked so.
      - Source, run
    * - Trimmed sink current
      - 1.8 V, 27 C, code from the trim procedure, each of the eight sinks
-     - 0.9967
-     - 0.9968
-     - 1.0103
+     - 0.9947
+     - 0.9948
+     - 1.0084
      - uA
      -
      - all three
      - extracted core, CI
    * - Trimmed current error, worst sink from 1.00 uA
      - as above
-     - 0.33
-     - 0.33
-     - 1.03
+     - 0.53
+     - 0.53
+     - 0.84
      - %
      - 4
      - all three
      - extracted core, CI
    * - Trimmed current error, 20 mismatch samples a corner
      - as above, each sample trimmed from its own code-16 measurement
-     - 0.37
-     - 1.77
-     - 2.30
+     - 0.28
+     - 1.74
+     - 2.35
      - %
      - 4 each (project)
      - all three
      - extracted core, CI
    * - Untrimmed sink current
      - code 16, 1.8 V, 27 C, mean of eight sinks
-     - 0.9832
-     - 0.9968
-     - 1.0102
+     - 0.9812
+     - 0.9948
+     - 1.0083
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Untrimmed current, sigma of 20 mismatch samples
      - as above
-     - 0.0233
-     - 0.0237
-     - 0.0240
+     - 0.0268
+     - 0.0272
+     - 0.0276
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Sink current at code 16, mean of eight sinks
      - the corner's supply and temperature
-     - 0.9846
-     - 0.9968
-     - 1.0283
+     - 0.9823
+     - 0.9948
+     - 1.0262
      - uA
      - printed
      - all three
@@ -409,7 +399,7 @@ row is marked so.
    * - Sink error at code 16, worst sink from 1.00 uA
      - 1.8 V, 27 C
      -
-     - 0.33
+     - 0.53
      -
      - %
      - 5
@@ -417,18 +407,18 @@ row is marked so.
      - extracted core, CI
    * - Drift, trimmed, peak to peak over 0 C to 85 C, of the 27 C value
      - 1.8 V, nine temperatures, worst sink
-     - 1.81
-     - 1.88
-     - 1.95
+     - 1.78
+     - 1.87
+     - 1.93
      - %
      - 25 (stretch 12)
      - all three
      - extracted core, CI
    * - Line, current change from 1.62 V to 1.98 V, of the 1.8 V value
      - code 16, worst sink
-     - 0.138
-     - 0.150
-     - 0.157
+     - 0.170
+     - 0.185
+     - 0.199
      - %
      - 2
      - all three
@@ -441,12 +431,12 @@ row is marked so.
      - %
      - 1
      - ss
-     - extracted core, STB
+     - extracted core, CI
    * - Spread of the eight sinks across column levels
      - code 16, the corner's supply and temperature
-     - 0.010
+     - 0.011
      - 0.016
-     - 0.020
+     - 0.021
      - %
      - 2
      - all three
@@ -454,7 +444,7 @@ row is marked so.
    * - Sink-to-sink mismatch, sigma of SINK0 against SINK1
      - code 16, 50 mismatch samples, untrimmed
      -
-     - 0.54
+     - 0.62
      -
      - %
      - 1.5 (stretch 0.7)
@@ -462,27 +452,27 @@ row is marked so.
      - extracted core, CI
    * - Start-up, settling within 2% after a 10 us supply ramp
      - 1.62 V, from the start of the ramp, worst of ramp and two EN restarts
-     - 25.5
-     - 28.7
-     - 31.7
+     - 26.0
+     - 29.2
+     - 32.2
      - us
      - 50
      - all three
      - extracted core, CI
    * - Start-up, 20 mismatch samples
      - as above
-     - 29.5
+     - 31.0
      -
-     - 34.0
+     - 35.1
      - us
      - 50 each (project)
      - ss
      - extracted core, CI
    * - Start overshoot, peak sink current over its settled value
      - 1.62 V and 1.98 V, ramp, EN restart and 2 us EN-low pulse
-     - 1.0008
-     - 1.0015 (1.62 V), 1.0020 (1.98 V)
-     - 1.0024
+     - 1.0015
+     - 1.0027 (1.62 V), 1.0042 (1.98 V)
+     - 1.0052
      -
      - 1.2 (project)
      - all three
@@ -492,8 +482,8 @@ row is marked so.
      - the corner's supply and temperature, codes 15, 16, 15, 16, 24, 0, 31
        and 0 every 10 us, each sink at its pin
      - 1.0004
-     - 1.0128
-     - 1.0270
+     - 1.0122
+     - 1.0262
      -
      - 1.1 (project)
      - all three
@@ -501,9 +491,9 @@ row is marked so.
    * - Trim change while running, lowest sink current over the lower settled
        value
      - as above
-     - 0.9531
-     - 0.9644
-     - 0.9866
+     - 0.9542
+     - 0.9654
+     - 0.9873
      -
      - 0.9 or more (project)
      - all three
@@ -511,9 +501,9 @@ row is marked so.
    * - Trim change while running, settling of every sink within 1% of its new
        value
      - as above
-     - 3.30
-     - 3.34
-     - 4.20
+     - 3.35
+     - 3.38
+     - 4.23
      - us
      - 5 (project)
      - all three
@@ -521,54 +511,54 @@ row is marked so.
    * - Row change, largest excursion of SINK0 from its settled current
      - columns 1 to 7 step from 1.5 V to 0.9 V in 10 ns and back, SINK0 at its
        pin
-     - 2.60
-     - 3.16
-     - 3.81
+     - 1.87
+     - 2.40
+     - 2.92
      - %
      - 5 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Row change, settling of SINK0 within 1% after each step
      - as above
-     - 0.035
-     - 0.038
-     - 0.044
+     - 0.043
+     - 0.048
+     - 0.048
      - us
      - 0.5 (project)
      - all three
      - extracted core, CI
    * - Supply current with the eight sinks
      - code 16, the corner's supply and temperature
-     - 22.9
-     - 23.3
-     - 24.1
+     - 24.6
+     - 24.9
+     - 25.7
      - uA
      - 32 (at tt)
      - all three, judged at tt
      - extracted core, CI
    * - Supply current of the IP alone, VDD pin
      - as above
-     - 15.0
-     - 15.3
-     - 15.9
+     - 16.7
+     - 17.0
+     - 17.5
      - uA
      - printed
      - all three
      - extracted core, CI
    * - Sink current with EN low, largest sink
      - 1.62 V
-     - 0.212
-     - 0.233
-     - 0.272
+     - 0.219
+     - 0.240
+     - 0.274
      - nA
      - 1 (project)
      - all three
      - extracted core, CI
    * - Supply current with EN low
      - 1.62 V
-     - 0.711
-     - 0.739
-     - 1.198
+     - 0.918
+     - 0.919
+     - 1.352
      - nA
      - 100 (project)
      - all three
@@ -593,97 +583,97 @@ row is marked so.
      - extracted core, CI
    * - Sink current in standby, largest sink
      - STBY high for 20 us while running, mean over its last 2 us
-     - 0.172
-     - 0.192
-     - 0.240
+     - 0.017
+     - 0.017
+     - 0.022
      - nA
      - 1 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Wake, every sink back within 1% of its settled value
      - from STBY falling after 20 us of standby while running
-     - 0.126
-     - 0.126
-     - 0.650
+     - 0.217
+     - 0.281
+     - 0.350
      - us
      - 1 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Wake, peak sink current over its settled value
      - as above
-     - 1.0010
-     - 1.0016
-     - 1.0016
+     - 1.0017
+     - 1.0025
+     - 1.0067
      -
      - 1.1 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Supply current of the IP in standby
      - STBY high while running, mean over the last 2 us
-     - 15.05
-     - 15.30
-     - 15.86
+     - 16.72
+     - 16.96
+     - 17.53
      - uA
      - printed
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Sink current after a start with STBY high, largest sink
      - start from the supply ramp or from EN with STBY high, mean over the
        10 us before the wake
-     - 0.162
-     - 0.162
-     - 0.229
+     - 0.008
+     - 0.008
+     - 0.013
      - nA
      - 1 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Peak sink current during a start with STBY high
      - as above, from the end of the ramp or the rise of EN to the wake
-     - 2.94
-     - 3.22
-     - 3.71
+     - 0.29
+     - 0.66
+     - 0.66
      - nA
      - printed
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Wake after a start with STBY high, every sink back within 1%
      - as above
-     - 2.20
-     - 2.37
-     - 3.58
+     - 0.056
+     - 0.056
+     - 0.209
      - us
-     - 1 (project, stretch), not met
+     - 1 (project)
      - all three
-     - extracted core, STB
+     - extracted core, CI
    * - Model against transistors, trimmed sink current
      - 1.8 V, 10 C to 80 C, the code of the trim procedure, worst sink
-     - 0.073
-     - 0.073
+     - 0.100
      - 0.101
+     - 0.103
      - %
      - 2
      - all three
-     - model against the extracted core, MOD
+     - model against the extracted core, CI
    * - Model against transistors, start and wake delays
      - start from the supply and from EN, wake from standby, 1.62 V and
        1.98 V, worst sink
-     - 0.043
-     - 0.043
-     - 0.070
+     - 0.015
+     - 0.021
+     - 0.048
      - %
      - 10 (project)
      - all three
-     - model against the extracted core, MOD
+     - model against the extracted core, CI
    * - Model against transistors through a supply dip
      - 1.8 V to 1.5 V for 20 us with 1 us edges, every sink, leaving out the
        first microsecond after each edge
-     - 1.09
-     - 1.26
-     - 1.75
+     - 0.64
+     - 0.85
+     - 1.01
      - %
      - 2 (project)
      - all three
-     - model against the extracted core, MOD
+     - model against the extracted core, CI
 
 The specification sets the compliance row at ss and 0 C only, and the supply
 current at tt only. The ss and ff figures of the supply current, the sink
@@ -695,9 +685,7 @@ process and temperature. The code changes, the row change and standby are
 described under Integration.
 
 The plots below are drawn by ``make plots`` in run PLT, from ``signoff sim`` of
-the bench named in each caption at the three corners. That run carried the
-first-cut standby switch, so its sink currents lie about 2% low and its supply
-curves are steeper than the line row of run CI.
+the bench named in each caption at the three corners.
 
 .. figure:: plot_temperature.png
 
@@ -721,81 +709,81 @@ Noise, supply rejection and the SINK pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures are printed at every corner and judged by no limit. They come
-from run FIG, each corner at its own supply and temperature, at code 16 with
+from run CI, each corner at its own supply and temperature, at code 16 with
 the sinks on their column loads except where a pin is held.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure, run FIG
+   * - Figure, run CI
      - tt, 1.8 V, 27 C
      - ss, 1.62 V, 0 C
      - ff, 1.98 V, 85 C
    * - SINK0 noise density at 1 kHz (pA/rtHz)
-     - 5.15
-     - 5.45
-     - 4.80
+     - 5.29
+     - 5.62
+     - 4.93
    * - SINK0 noise density at 100 kHz (pA/rtHz)
+     - 2.02
+     - 2.14
      - 1.97
-     - 2.08
-     - 1.92
    * - SINK0 noise, 1 kHz to 1 MHz, rms (nA)
-     - 1.290
-     - 1.294
-     - 1.287
+     - 1.318
+     - 1.324
+     - 1.315
    * - SINK0 noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
-     - 0.129
-     - 0.129
-     - 0.129
+     - 0.132
+     - 0.132
+     - 0.131
    * - Row noise density at 1 kHz (pA/rtHz)
-     - 4.95
-     - 5.18
-     - 4.60
+     - 5.08
+     - 5.33
+     - 4.73
    * - Row noise density at 100 kHz (pA/rtHz)
-     - 1.63
-     - 1.57
-     - 1.61
+     - 1.67
+     - 1.62
+     - 1.65
    * - Row noise, 1 kHz to 1 MHz, rms (nA)
-     - 0.857
-     - 0.819
-     - 0.850
+     - 0.878
+     - 0.841
+     - 0.871
    * - Row noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
-     - 0.0857
-     - 0.0819
-     - 0.0850
+     - 0.0878
+     - 0.0841
+     - 0.0871
    * - Supply rejection at 1 kHz (dB)
-     - 33.7
-     - 30.9
-     - 35.5
+     - 44.3
+     - 42.1
+     - 45.5
    * - Supply rejection at 100 kHz (dB)
-     - 8.55
-     - 7.94
-     - 8.93
+     - 10.5
+     - 10.6
+     - 10.6
    * - Supply rejection at 1 MHz (dB)
-     - 10.2
-     - 13.3
-     - 9.66
+     - 12.3
+     - 15.7
+     - 11.8
    * - Least supply rejection, 1 kHz to 1 MHz (dB)
-     - 6.09
-     - 6.63
-     - 6.18
+     - 8.49
+     - 9.43
+     - 8.50
    * - SINK0 output resistance at 0.4 V (Mohm)
-     - 790
-     - 1032
-     - 345
+     - 763
+     - 993
+     - 333
    * - SINK0 output capacitance at 0.4 V (fF)
-     - 43.5
-     - 39.2
-     - 74.3
+     - 43.4
+     - 39.3
+     - 74.2
    * - SINK0 output resistance at 1.5 V (Mohm)
-     - 2539
-     - 2570
-     - 2707
+     - 2459
+     - 2483
+     - 2614
    * - SINK0 output capacitance at 1.5 V (fF)
-     - 7.12
-     - 8.17
-     - 6.46
+     - 7.14
+     - 8.21
+     - 6.48
 
 The noise is that of SINK0, sensed through a noiseless current-controlled
 source. The ``.noise`` run takes its operating point from a transient start,
@@ -805,16 +793,19 @@ transient's sink current. It runs the Sparse solver, because KLU breaks
 sensor sees as noise along a row. With S_sum the noise density of the sum of
 the eight sinks and S_single that of one sink, both in A^2/Hz, the shared part
 is C = (S_sum - 8 S_single) / 56, and the table gives its square root. As a
-check at tt on the same commit, outside the bench, the noise of VGN at 1 kHz
+check at tt on commit 8c943f1, outside the bench, the noise of VGN at 1 kHz
 times the sink's transconductance gave 4.98 pA/rtHz, against 4.95 pA/rtHz from
-the sum.
+the sum in that commit's run.
 
 The supply rejection is 20 log10 of (dVDD / VDD) over (dI / I) at SINK0, from
 an AC ripple on VDD, with the operating point taken as for the noise. The
 column gate of SINK0 is fixed at 1.3 V, so its pin holds still and the figure
 is the IP's own. The rejection is poor at 100 kHz and above. The filters' gate
-line VRG follows VDD up to about 100 kHz through its pfet and couples into the
-sink gates through the filters' gate capacitance, and VCP lags VDD.
+line VRG follows VDD through three long pfets into 1.7 pF, a corner near
+40 kHz, and couples into the sink gates through the filters' gate capacitance,
+and VCP lags VDD. The drawn trim cell adds about 0.3 pF from VDD into VGN
+through its pfet junctions and a wire. On the schematic (run SCH) the least
+rejection is 12.7 dB to 13.5 dB and the figure at 100 kHz 14.8 dB to 15.5 dB.
 
 For the output figures SINK0 is held at 0.4 V or 1.5 V by a source and the
 other seven sinks stay on their column loads. With Y the admittance into the
@@ -833,23 +824,22 @@ the solver's own.
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Largest sink leakage, run FIG, 0 C / 85 C (pA)
+   * - Largest sink leakage, run CI, 0 C / 85 C (pA)
      - tt, 1.8 V
      - ss, 1.62 V
      - ff, 1.98 V
    * - EN low
-     - 0.0033 / 9.27
-     - 0.0022 / 8.14
-     - 0.0032 / 10.70
+     - 0.0014 / 9.96
+     - 0.0055 / 8.51
+     - 0.0012 / 12.01
    * - STBY high, EN high
-     - 0.0110 / 10.57
-     - 0.0074 / 9.73
-     - 0.0177 / 11.89
+     - 0.0017 / 3.97
+     - 0.0017 / 3.96
+     - 0.0017 / 3.99
 
 The leakage of an off sink rises from a few femtoamperes at 0 C, close to the
 solver's floor, to about 10 pA at 85 C, 0.001% of the sink current. With STBY
-high it is 1.2 pA to 1.6 pA above the EN-low figure at 85 C. The STBY-high
-figures were measured with the first-cut standby switch.
+high it is lower, about 4 pA at 85 C.
 
 Trim
 ----
@@ -908,8 +898,9 @@ a leading zero is read as decimal. The procedure fails, and returns no code, on:
        characters
    * - a current outside 0.1 uA to 10 uA
      - ``is not a plausible mean sink current``
-   * - a current that no code brings within half a step of 1.00 uA (above
-       1/(0.6 + 0.0125) = 1.7021 uA or below 1/(1.375 + 0.0125) = 0.7207 uA)
+   * - a current that no code brings within half a step of 1.00 uA (with the
+       committed table above 1/(0.600420 - 0.012495) = 1.7009 uA or below
+       1/(1.373925 + 0.012449) = 0.7213 uA)
      - ``is outside the trim range``
 
 A missing or malformed ``trim/table.tcl`` also fails, with a message that starts
@@ -930,26 +921,25 @@ the simulated sinks, at 1.8 V and 27 C at each process corner (extracted core).
      - Code
      - Worst trimmed sink from 1.00 uA
    * - tt
-     - 0.996766 uA
+     - 0.994787 uA
      - 16
-     - 0.33%
+     - 0.53%
    * - ss
-     - 0.983228 uA
+     - 0.981165 uA
      - 17
-     - 0.79%
+     - 0.57%
    * - ff
-     - 1.010170 uA
+     - 1.008290 uA
      - 16
-     - 1.03%
+     - 0.84%
 
 Over the 20 mismatch samples at each of the three process corners the measured
-current lay between 0.949 uA and 1.059 uA, the codes returned were 14 to 18,
-and the worst trimmed sink was 0.37% to 2.30% from 1.00 uA.
+current lay between 0.925 uA and 1.043 uA, the codes returned were 14 to 19,
+and the worst trimmed sink was 0.28% to 2.35% from 1.00 uA.
 
 The ``codes`` bench simulates the whole IP at a spread of codes, and ``make
 plots`` runs it at 1.8 V and 27 C at each process corner for the plot below.
-The figures are the mean of the eight sinks in run PLT, whose first-cut standby
-switch lowered the current by about 2%. The present switch costs about 0.2%.
+The figures are the mean of the eight sinks in run PLT.
 
 .. list-table::
    :header-rows: 1
@@ -960,41 +950,41 @@ switch lowered the current by about 2%. The present switch costs about 0.2%.
      - ss, run PLT (uA)
      - ff, run PLT (uA)
    * - 0
-     - 0.590
-     - 0.582
-     - 0.599
+     - 0.597
+     - 0.589
+     - 0.605
    * - 4
-     - 0.688
-     - 0.678
      - 0.697
+     - 0.687
+     - 0.706
    * - 8
-     - 0.785
-     - 0.774
      - 0.796
+     - 0.785
+     - 0.807
    * - 12
-     - 0.882
-     - 0.869
-     - 0.894
+     - 0.895
+     - 0.883
+     - 0.908
    * - 16
-     - 0.979
-     - 0.964
-     - 0.993
+     - 0.995
+     - 0.981
+     - 1.008
    * - 20
-     - 1.075
-     - 1.060
-     - 1.091
+     - 1.094
+     - 1.079
+     - 1.109
    * - 24
-     - 1.172
-     - 1.155
-     - 1.189
+     - 1.193
+     - 1.177
+     - 1.209
    * - 28
-     - 1.268
-     - 1.249
-     - 1.286
+     - 1.292
+     - 1.275
+     - 1.310
    * - 31
-     - 1.340
-     - 1.320
-     - 1.359
+     - 1.367
+     - 1.348
+     - 1.385
 
 .. figure:: plot_trim.png
 
@@ -1012,14 +1002,14 @@ without exceeding 1.2 times it, and no inrush reaches the columns, because VGN
 is held at VSS until the bank's cascode line is up. VCN must first charge its
 18 pF, which its 2 uA of unit copies do in about 5 us, and VGN then charges its
 own 11 pF and the sink gates through their filters. The start is slowest at
-ss, 1.62 V, 0 C (31.7 us). While the supply ramps through about 0.5 V to 1.3 V,
+ss, 1.62 V, 0 C (32.2 us). While the supply ramps through about 0.5 V to 1.3 V,
 before the start-up's devices turn on, each sink carries about 0.14 uA for about
 5 us (``make plots``, all three corners), well below its settled current.
 
 Pulling EN low turns every sink off (under 1 nA) and the IP's supply current
-drops below 1.5 nA. The columns are then no longer biased. A column line is held
+drops below 1.6 nA. The columns are then no longer biased. A column line is held
 only by its load and drifts up toward the level that the load sets, which the
-benches do not record. Raising EN again restarts the reference in 17.4 us to
+benches do not record. Raising EN again restarts the reference in 17.7 us to
 23.2 us at 1.62 V, and the sinks return to the same currents as after the ramp
 (the project row ``startup_final`` prints 0% at all three corners). With EN low,
 GWI, GSB and VCS inside ``dentil_scm`` are left floating. The ``startup`` bench
@@ -1044,87 +1034,87 @@ the enable buffer's edge current.
      - Unit
    * - Settling within 2% after the supply ramp
      - 1.62 V
-     - 31.7
-     - 28.7
-     - 25.5
+     - 32.2
+     - 29.2
+     - 26.0
      - us
    * -
      - 1.98 V
-     - 20.9
-     - 20.3
-     - 19.6
+     - 21.3
+     - 20.5
+     - 19.8
      - us
    * - Settling within 2% after EN rises
      - 1.62 V
      - 23.2
-     - 20.4
+     - 20.5
+     - 17.7
+     - us
+   * -
+     - 1.98 V
+     - 13.0
+     - 12.4
+     - 11.8
+     - us
+   * - Settling within 2% after a 2 us EN-low pulse
+     - 1.62 V
+     - 22.9
+     - 20.3
      - 17.4
      - us
    * -
      - 1.98 V
-     - 12.7
+     - 12.8
      - 12.2
-     - 11.5
-     - us
-   * - Settling within 2% after a 2 us EN-low pulse
-     - 1.62 V
-     - 23.0
-     - 20.2
-     - 17.3
-     - us
-   * -
-     - 1.98 V
-     - 12.7
-     - 12.1
-     - 11.4
+     - 11.7
      - us
    * - Peak sink current over settled, worst of the three starts
      - 1.62 V
-     - 1.0008
      - 1.0015
-     - 1.0021
+     - 1.0027
+     - 1.0041
      -
    * -
      - 1.98 V
-     - 1.0016
-     - 1.0020
-     - 1.0024
+     - 1.0037
+     - 1.0042
+     - 1.0052
      -
    * - Peak supply current of the IP during the starts
      - 1.62 V
-     - 15.1
-     - 15.2
-     - 15.7
+     - 16.7
+     - 16.9
+     - 17.4
      - uA
    * -
      - 1.98 V
-     - 24.1
+     - 24.2
      - 24.4
      - 24.8
      - uA
    * - Largest sink current, EN low
      - 1.62 V
-     - 0.212
-     - 0.233
-     - 0.272
+     - 0.219
+     - 0.240
+     - 0.274
      - nA
    * -
      - 1.98 V
-     - 0.215
-     - 0.234
-     - 0.273
+     - 0.220
+     - 0.240
+     - 0.274
      - nA
    * - Supply current of the IP, EN low
      - 1.62 V
-     - 0.711
-     - 0.739
-     - 1.198
+     - 0.918
+     - 0.919
+     - 1.352
      - nA
    * -
      - 1.98 V
-     - 0.928
-     - 0.948
-     - 1.407
+     - 1.139
+     - 1.132
+     - 1.576
      - nA
 
 The specification's start-up row is the 1.62 V figure. The 1.98 V figures are
@@ -1277,7 +1267,7 @@ row checks how the model applies them, and not its interpolation between them.
 ``model_dip`` compares every transistor sink with the model while the supply
 dips from 1.8 V to 1.5 V for 20 us with 1 us edges, leaving out the first
 microsecond after each edge (2%). The figures of the three rows are in the
-electrical characteristics (run MOD).
+electrical characteristics (run CI).
 
 The coefficients below are those of run MOD. TEMP_EXPONENT and TEMP_CURVATURE
 are read from the ``model/dentil_corners.svh`` that this run wrote.
@@ -1291,72 +1281,72 @@ are read from the ``model/dentil_corners.svh`` that this run wrote.
      - ss, 0 C
      - ff, 85 C
    * - I_UNTRIMMED (uA)
-     - 0.9786
-     - 0.9645
-     - 0.9926
+     - 0.9948
+     - 0.9812
+     - 1.0083
    * - TEMP_EXPONENT
-     - 0.00976
-     - 0.0124
-     - 0.00715
+     - 0.0210
+     - 0.0243
+     - 0.0165
    * - TEMP_CURVATURE
-     - 0.448
-     - 0.448
-     - 0.448
+     - 0.458
+     - 0.457
+     - 0.460
    * - SUPPLY_SLOPE (%/V)
-     - 1.17
-     - 1.24
-     - 1.11
+     - 0.248
+     - 0.265
+     - 0.216
    * - SUPPLY_KICK (1/V)
-     - 0.227
-     - 0.237
-     - 0.203
+     - 0.177
+     - 0.182
+     - 0.160
    * - T_KICK (us)
-     - 2.06
-     - 2.18
-     - 2.07
+     - 2.46
+     - 2.65
+     - 2.44
    * - I_OFF (nA)
-     - 0.53
-     - 0.32
-     - 0.76
+     - 0.79
+     - 0.47
+     - 0.91
    * - I_STANDBY (nA)
-     - 0.29
-     - 0.28
-     - 0.32
+     - 0.030
+     - 0.030
+     - 0.037
    * - VDD_OFF (V)
-     - 1.032
-     - 1.060
-     - 0.966
+     - 1.038
+     - 1.063
+     - 0.970
    * - VDD_ON (V)
-     - 1.188
-     - 1.260
-     - 1.053
+     - 1.192
+     - 1.267
+     - 1.062
    * - T_SUPPLY at 1.62 V, 1.8 V, 1.98 V (us)
-     - 21.4, 16.7, 14.3
-     - 23.9, 17.6, 14.6
-     - 19.0, 15.9, 14.2
+     - 21.8, 17.0, 14.5
+     - 24.3, 17.9, 14.9
+     - 19.4, 16.2, 14.3
    * - T_ENABLE at 1.62 V, 1.8 V, 1.98 V (us)
-     - 20.2, 14.9, 12.0
-     - 23.0, 16.2, 12.7
-     - 17.3, 13.6, 11.4
+     - 20.3, 15.1, 12.3
+     - 23.0, 16.3, 12.9
+     - 17.4, 13.8, 11.7
    * - T_WAKE at 1.62 V, 1.8 V, 1.98 V (us)
-     - 0.80, 0.57, 0.44
-     - 1.04, 0.57, 0.46
-     - 0.76, 0.58, 0.47
+     - 0.084, 0.078, 0.080
+     - 0.098, 0.083, 0.085
+     - 0.216, 0.209, 0.206
    * - T_TRIM (us)
-     - 0.95
+     - 0.96
      - 0.99
      - 0.97
 
-The parameters themselves are in A, s, V and 1/V. Run MOD used the first-cut
-standby switch, which lowered the current by about 2% and raised the supply
-slope, and these coefficients will be regenerated on the final circuit.
+The parameters themselves are in A, s, V and 1/V. T_WAKE is measured after
+10 us of standby. After only 0.5 us of standby the ``standby`` bench finds
+wakes of up to 0.35 us (run CI), which the model does not carry.
 
 The model follows the supply law only inside the operating range, and it
 carries neither the sinks' mismatch nor the small current that the sinks draw
 while the supply ramps through 0.5 V to 1.3 V (about 0.14 uA, see Start-up and
-enable). A wake in the model is a step after T_WAKE. After a start with STBY
-high the model wakes after the same T_WAKE, while the transistors take longer
-(see Standby under Integration). The self-checking testbench
+enable). A wake in the model is a step after T_WAKE, also after a start with
+STBY high, where the transistors wake within 0.21 us (run CI). The
+self-checking testbench
 ``model/dentil_tb.sv``, run by ``tests/model.test`` in ``make test``, checks
 the off current, the gain of every code against the trim table, the temperature
 and supply laws with the kick, the first-order trim settling, the delays by
@@ -1500,25 +1490,23 @@ Compliance
 ~~~~~~~~~~
 
 Each sink holds its current within 0.0436% as its node sweeps 0.4 V to 1.5 V at
-ss, 1.62 V, 0 C (run STB). Before the STBY pin it held within 0.042% there, and
-within 0.044% at tt and 0.049% at ff (``signoff sim signoff/dentil.toml
-compliance --corner CORNER``, extracted core, run by ``make plots`` before the
-STBY pin). The column's pixel source follower must leave at least 0.4 V on the
+ss, 1.62 V, 0 C (run CI), and within 0.043% to 0.052% at the eight crossings
+(run XNG). The column's pixel source follower must leave at least 0.4 V on the
 SINK node at the lowest pixel level. Below 0.4 V the current is not specified,
 and the only simulation there is the row change below.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-The IP draws 15.3 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight
-sinks add 7.97 uA drawn through the columns, 23.3 uA in all (run CI). Every
+The IP draws 17.0 uA from VDD at tt, 1.8 V, 27 C at code 16, and the eight
+sinks add 7.96 uA drawn through the columns, 24.9 uA in all (run CI). Every
 unit copy of the trim cell carries its current at every code, into VGN, VCN or
 VSS, so the IP's own current does not follow the trim code, while the current
-drawn through the columns does. With the standby switches in place the total at
-tt was 23.26 uA (run STB). A start draws up to 15.7 uA from the IP's VDD pin at
-1.62 V and up to 24.8 uA at 1.98 V (run CI), and power-down leaves under
-1.5 nA. In standby the IP keeps drawing its own current (see Electrical
-characteristics, run STB), while the columns draw none.
+drawn through the columns does. The standby hold replica accounts for about
+1.6 uA of the IP's own current. A start draws up to 17.4 uA from the IP's VDD
+pin at 1.62 V and up to 24.8 uA at 1.98 V (run CI), and power-down leaves under
+1.4 nA. In standby the IP keeps drawing its own current (see Electrical
+characteristics, run CI), while the columns draw none.
 
 Routing
 ~~~~~~~
@@ -1560,7 +1548,7 @@ Standby
 STBY is low in normal operation. Raising it turns every sink off while the
 core, the trim and the gate lines keep running, and lowering it brings the
 sinks back without a start of the core. Standby therefore suits a pause of the
-columns that must end within a microsecond, where EN low would take 17.4 us to
+columns that must end within a microsecond, where EN low would take 17.7 us to
 23.2 us to restart at 1.62 V (run CI). In standby each sink carries under
 1 nA, and as with EN low the column lines are held only by their loads and
 drift up toward the level that the loads set, which the benches do not record.
@@ -1569,9 +1557,9 @@ The IP still draws its own supply current.
 At the wake both ends of every sink close together, and each sink returns to
 the current that VGN and VCN kept. The ``standby`` bench holds STBY high for
 0.5 us, 2 us and 20 us while running and senses every sink at its pin. Every
-sink was back within 1% of its settled current within 0.36 us at every corner,
+sink was back within 1% of its settled current within 0.35 us at every corner,
 and it never rose above 1.01 times that current (see Electrical
-characteristics, run CI). The crossings give the same within 0.42 us (see
+characteristics, run CI). The crossings give the same within 0.39 us (see the
 Crossings).
 
 EN low overrides STBY. With EN low every sink is off and the core is powered
@@ -1584,16 +1572,16 @@ the same limits as a wake from running.
 Mismatch
 ~~~~~~~~
 
-The sigma of SINK0 against SINK1 is 0.54% over 50 mismatch samples at tt (run
+The sigma of SINK0 against SINK1 is 0.62% over 50 mismatch samples at tt (run
 CI). Trim moves all eight sinks together, so it leaves this spread between
-columns as it is. The untrimmed current of a die spreads by 0.0237 uA sigma
-(2.4%) over 20 mismatch samples at tt, on top of the process spread of
-0.983 uA to 1.010 uA across the three corners (run CI). The same samples on the
-schematic spread by 0.0174 uA (1.7%, run SCH, see Verification). The SBS pair
+columns as it is. The untrimmed current of a die spreads by 0.0272 uA sigma
+(2.7%) over 20 mismatch samples at tt, on top of the process spread of
+0.981 uA to 1.008 uA across the three corners (run CI). The same samples on the
+schematic spread by 0.0275 uA (2.8%, run SCH, see Verification). The SBS pair
 is the most sensitive point, because 1 mV of its offset moves I_C by about 3%.
 Three sigma of the untrimmed spread exceeds the 4% of the trimmed-current row,
 so each die must be trimmed. After trim the worst sink of each of the 60
-samples lay within 2.30% of 1.00 uA (run CI).
+samples lay within 2.35% of 1.00 uA (run CI).
 
 Code changes while running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1602,10 +1590,10 @@ The trim code may be changed while the IP runs. Each bit's driver turns on the
 new path of its copies before it turns off the old one, and moves the switch
 gates at a limited rate, so the master current, and with it every sink, moves
 from the old current to the new one over about 1 us by design. Every sink is
-back within 1% of its new current within 4.2 us. The largest excursions come at
+back within 1% of its new current within 4.3 us. The largest excursions come at
 the carry between codes 15 and 16, where bit 4 moves against bits 0 to 3. There
 a sink overshoots the higher of its two currents by up to 2.7%, or dips below
-the lower one by up to 4.7%, for a few microseconds. All eight sinks move
+the lower one by up to 4.6%, for a few microseconds. All eight sinks move
 together, so a code change should be made outside the sampling of a row.
 
 The ``trim_step`` bench runs at each corner's supply and temperature with the
@@ -1625,21 +1613,21 @@ figure is the worst of the eight sinks over all the changes.
      - Limit (project)
    * - Peak sink current over the higher settled value
      - 1.0004
-     - 1.0128
-     - 1.0270
+     - 1.0122
+     - 1.0262
      - 1.1
    * - Lowest sink current over the lower settled value
-     - 0.9866
-     - 0.9644
-     - 0.9531
+     - 0.9873
+     - 0.9654
+     - 0.9542
      - 0.9 or more
    * - Settling of every sink within 1% of its new value
-     - 4.20 us
-     - 3.34 us
-     - 3.30 us
+     - 4.23 us
+     - 3.38 us
+     - 3.35 us
      - 5 us
 
-On the schematic (run SCH) the same changes peak at 1.0001 and dip to 0.991 at
+On the schematic (run SCH) the same changes peak at 1.0001 and dip to 0.990 at
 the least, so most of the excursion comes with the extraction of the drawn trim
 cell.
 
@@ -1663,36 +1651,30 @@ through their filters. SINK0 is sensed at its pin.
      - tt, 27 C
      - ff, 85 C
      - Limit (project)
-   * - Largest excursion of SINK0 from its settled current, run STB
-     - 3.81%
-     - 3.16%
-     - 2.60%
-     - 5%
-   * - Largest excursion of SINK0 before the STBY pin, run CI
-     - 2.73%
-     - 2.25%
-     - 1.75%
+   * - Largest excursion of SINK0 from its settled current, run CI
+     - 2.92%
+     - 2.40%
+     - 1.87%
      - 5%
    * - SINK0 back within 1% after each step, run CI
      - 0.044 us
-     - 0.038 us
-     - 0.035 us
+     - 0.048 us
+     - 0.043 us
      - 0.5 us
    * - Largest move of VCN, run CI
-     - 12.3 mV
-     - 10.0 mV
-     - 8.6 mV
+     - 12.1 mV
+     - 9.9 mV
+     - 8.5 mV
      -
    * - Largest move of VGN, run CI
-     - 0.76 mV
-     - 0.79 mV
-     - 0.66 mV
+     - 0.78 mV
+     - 0.81 mV
+     - 0.70 mV
      -
 
 The larger excursion follows the rise of the columns, when the seven cascodes
-return their channel charge to VCN. The fall moved SINK0 by 0.51% to 0.66% in
-run CI. The
-current of the stepping sinks while their columns are below 0.4 V is not
+return their channel charge to VCN. The fall moved SINK0 by 0.54% to 0.69% in
+run CI. The current of the stepping sinks while their columns are below 0.4 V is not
 specified.
 
 Verification
@@ -1716,15 +1698,13 @@ the model:
      - Netlist
      - Runs
    * - The specification's rows and the project's rows of the electrical
-       characteristics, trim results, start-up, code changes, row changes
+       characteristics, trim results, start-up, code changes, row changes,
+       standby
      - extracted core
-     - CI, and STB where a row or a sentence names it
-   * - Standby, its wake and a start with STBY high
-     - extracted core
-     - STB
+     - CI
    * - Noise, supply rejection, output resistance and capacitance, leakage
      - extracted core
-     - FIG
+     - CI
    * - Plots, and the sink current by trim code
      - extracted core, and the model in the temperature plot
      - PLT
@@ -1738,9 +1718,12 @@ the model:
    * - The crossings of process, supply and temperature
      - schematic
      - XNG
-   * - Model coefficients, and the model against the transistors
-       (``model_agreement``, ``model_timing``, ``model_dip``)
+   * - Model against the transistors (``model_agreement``,
+       ``model_timing``, ``model_dip``)
      - the model, against the extracted core
+     - CI
+   * - Model coefficients
+     - the model bench on the extracted core
      - MOD
 
 The same rows were also run on the schematic alone (run SCH). The rows that
@@ -1756,49 +1739,52 @@ moved most between the two are:
      - Corners
    * - Trim change while running, peak over the higher settled value
      - 1.0001
-     - 1.0004 to 1.027
+     - 1.0004 to 1.026
      - all three
    * - Trim change while running, dip under the lower settled value
-     - 0.991 to 0.994
-     - 0.953 to 0.987
+     - 0.990 to 0.993
+     - 0.954 to 0.987
      - all three
    * - Trim change while running, settling within 1%
-     - 2.8 us to 3.7 us
-     - 3.3 us to 4.2 us
+     - 2.87 us to 3.77 us
+     - 3.35 us to 4.23 us
      - all three
    * - Untrimmed current, sigma of 20 mismatch samples
-     - 0.0171 uA to 0.0176 uA
-     - 0.0233 uA to 0.0240 uA
+     - 0.0271 uA to 0.0280 uA
+     - 0.0268 uA to 0.0276 uA
      - all three
    * - Trimmed current error, 20 mismatch samples
-     - 0.39% to 2.10%
-     - 0.37% to 2.30%
+     - 0.39% to 2.56%
+     - 0.28% to 2.35%
      - all three
    * - Line, 1.62 V to 1.98 V
-     - 0.128% to 0.147%
-     - 0.138% to 0.157%
+     - 0.161% to 0.189%
+     - 0.170% to 0.199%
      - all three
    * - Start-up after a 10 us ramp to 1.62 V
-     - 25.2 us to 31.1 us
-     - 25.5 us to 31.7 us
+     - 25.6 us to 31.7 us
+     - 26.0 us to 32.2 us
      - all three
    * - Start-up, 20 mismatch samples
-     - 28.9 us to 32.9 us
-     - 29.5 us to 34.0 us
+     - 30.2 us to 33.9 us
+     - 31.0 us to 35.1 us
      - ss
    * - Supply current with EN low
-     - 0.69 nA to 1.35 nA
-     - 0.71 nA to 1.20 nA
+     - 0.90 nA to 1.50 nA
+     - 0.92 nA to 1.35 nA
+     - all three
+   * - Model against every sink through a supply dip
+     - 0.20% to 0.56%
+     - 0.64% to 1.01%
      - all three
    * - Sink-to-sink mismatch, sigma
-     - 0.55%
-     - 0.54%
+     - 0.59%
+     - 0.62%
      - tt
 
 The sampled rows draw their mismatch with the same seeds in both runs, but the
 extracted netlists hold the dummies and another device order, so the draws fall
-on other devices. A sigma from 20 samples is itself uncertain by about 16%. The
-gap between the two untrimmed sigmas was not investigated further.
+on other devices. A sigma from 20 samples is itself uncertain by about 16%.
 
 The project's rows on the inside of the core all pass in run CI:
 
@@ -1833,15 +1819,16 @@ The project's rows on the inside of the core all pass in run CI:
 
 The crossings of process, supply and temperature outside the three corners
 (ff 1.62 V 85 C, ss 1.98 V 0 C, sf, fs and tt at 1.62 V 0 C and at 1.98 V 85 C)
-run the ``function``, ``startup``, ``compliance``, ``trim_step`` and
-``column_step`` benches on the schematic (run XNG), outside CI, and are recorded
-in the Crossings document. The slowest start was 33.5 us (sf 1.62 V 0 C), the
-highest start overshoot 1.003, the lowest SBS cascode voltage 266 mV (sf 1.62 V
-0 C), the largest compliance change 0.050% (sf 1.62 V 0 C) and the slowest trim
-settling 3.84 us (fs 1.62 V 0 C). The untrimmed sink error at code 16, printed
-there because the specification holds it at tt only, reached 2.79% at ff
+run the ``function``, ``startup``, ``compliance``, ``trim_step``,
+``column_step`` and ``standby`` benches on the schematic (run XNG), outside CI,
+and are recorded in the Crossings document. The slowest start was 33.7 us (sf
+1.62 V 0 C), the highest start overshoot 1.007, the lowest SBS cascode voltage
+266 mV (sf 1.62 V 0 C), the largest compliance change 0.052% (ff 1.62 V 85 C),
+the slowest trim settling 3.85 us (fs 1.62 V 0 C) and the slowest wake from
+standby 0.39 us (ff 1.62 V 85 C). The untrimmed sink error at code 16, printed
+there because the specification holds it at tt only, reached 2.55% at ff
 1.62 V 85 C. Every row met its limit except the settling after a row change at
-ss 1.98 V 0 C (1.69 us) and fs 1.98 V 85 C (1.75 us) against 0.5 us, where the
+ss 1.98 V 0 C (1.71 us) and fs 1.98 V 85 C (1.79 us) against 0.5 us, where the
 sink gate filters, whose gates follow VDD, pass more of the row change to SINK0.
 That miss is listed as open, and the Crossings document records the three
 changes that were tried.
@@ -1851,6 +1838,6 @@ pair, 20 at each corner for the trim, and 20 at ss for the start-up. The
 response of the sinks to a row change, to a trim change while running and to
 standby is simulated at the three corners (see Integration). Noise, supply
 rejection, the SINK pin's output impedance and leakage are printed rows at the
-three corners (run FIG), and none of them has a limit. The noise is a
+three corners (run CI), and none of them has a limit. The noise is a
 small-signal ``.noise`` figure about the DC operating point. The control pins' input capacitance was not measured, and the area
 of the undrawn blocks, and so of the whole IP, was not estimated.

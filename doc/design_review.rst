@@ -223,9 +223,10 @@ SINK pin itself, and both drawn cells were read from their GDS and extracted
 once with wire resistance. The model was compared with the extracted core at
 codes, supplies and temperatures that its row does not use. Findings 15 to 25
 are repaired here, and finding 26 is answered except for the area of the whole
-IP. The figures below come from runs CI (extracted core) and SCH (schematic) of
-the datasheet, and for findings 22 to 26 from its runs MOD, FIG and PLT,
-unless a row names another run.
+IP. The figures of findings 15 to 21 come from the runs of commit 4bb7867,
+before the STBY pin (CI, the extracted core in a clean clone, and SCH, the
+schematic), and those of findings 22 to 26 from the runs CI, MOD and PLT of the
+datasheet, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +286,10 @@ unless a row names another run.
        resistance.
      - scratch copy of ``signoff/dentil_trim.toml`` with ``parasitics =
        "rc"``, ``signoff run SCRATCH --only spec -j 2``: 0.0053% (tt),
-       0.0032% (ss) and 0.0098% (ff); 0.0002% to 0.0041% with capacitance
-       only (TRM)
+       0.0032% (ss) and 0.0098% (ff) when the cell was redrawn; on commit
+       b88d615, with the trim table taken through the sink source switches,
+       0.0054% (tt), 0.0062% (ss) and 0.0022% (ff), and 0.00005% to 0.0104%
+       with capacitance only (TRM)
    * - 18
      - In ``dentil_scm`` M1 and M2 sat side by side, centres 11.2 um apart,
        not in common centroid.
@@ -307,7 +310,8 @@ unless a row names another run.
        resistance of each device's own source and drain.
      - scratch copy of ``signoff/dentil_scm.toml`` with ``parasitics = "rc"``,
        ``signoff run SCRATCH --only spec -j 2``: 0.994 uA (tt), 0.981 uA (ss)
-       and 1.025 uA (ff), 0.27% to 0.34% below capacitance only
+       and 1.025 uA (ff), 0.27% to 0.34% below capacitance only, the same on
+       commit b88d615
    * - 20
      - The W 8 L 3 rows carried different metal-2 tracks over their gates (40%
        and 13.5% of W).
@@ -343,8 +347,8 @@ unless a row names another run.
        interpolated linearly in VDD. T_SUPPLY counts from the crossing of
        VDD_ON (finding 23).
      - project row ``model_timing`` (10%), the start from the supply and from
-       EN and the wake at 1.62 V and 1.98 V, every corner: 0.043% (tt),
-       0.043% (ss), 0.070% (ff) (MOD); the testbench's delays by supply, and
+       EN and the wake at 1.62 V and 1.98 V, every corner: 0.021% (tt),
+       0.015% (ss), 0.048% (ff) (CI); the testbench's delays by supply, and
        the planted model fault of test fault-5 in ``tests/model.test``
        (enable delays taken at 1.8 V alone)
    * - 23
@@ -359,10 +363,10 @@ unless a row names another run.
        1 mV/us. A fast supply change moves the sinks by SUPPLY_KICK times the
        difference between VDD and VDD low-passed over T_KICK, because the
        transistors move by several percent on the 1 us edges of a dip. VDD_OFF
-       and VDD_ON are 1.032 V and 1.188 V at tt (MOD).
+       and VDD_ON are 1.038 V and 1.192 V at tt (MOD).
      - project row ``model_dip`` (2%), a dip from 1.8 V to 1.5 V for 20 us
        with 1 us edges, every sink outside the first microsecond after each
-       edge, every corner: 1.26% (tt), 1.75% (ss), 1.09% (ff) (MOD); the
+       edge, every corner: 0.85% (tt), 1.01% (ss), 0.64% (ff) (CI); the
        testbench's hysteresis checks, and test fault-2 in ``tests/model.test``
        (no hysteresis)
    * - 24
@@ -390,7 +394,7 @@ unless a row names another run.
      - moderate
      - After a code change while running, the gain moves to the new code to
        first order with the time constant T_TRIM, measured by the ``model``
-       bench from a change from code 16 to 24 and back: 0.95 us (tt),
+       bench from a change from code 16 to 24 and back: 0.96 us (tt),
        0.99 us (ss), 0.97 us (ff) (MOD). A code set while the core is off
        applies at once.
      - the testbench ``model/dentil_tb.sv`` (settling up and down, a change
@@ -408,12 +412,14 @@ unless a row names another run.
        85 C. The line and compliance plots show the change in percent of each
        curve's value at 1.8 V and at 1.0 V, and the trim plot is drawn from
        codes simulated by the ``codes`` bench at tt, ss and ff. The supply
-       rejection that these rows show is poor at 100 kHz and above (6.09 dB
-       to 6.63 dB at its least, FIG), and it is not repaired here. The area
+       rejection that these rows show was poor at 100 kHz and above (6.09 dB
+       to 6.63 dB at its least on commit 8c943f1). The filters' gate line now
+       runs through three long pfets in series, which gives 8.49 dB to
+       9.43 dB (CI), and it is not repaired further here. The area
        of the undrawn blocks, and so of the whole IP, is still not
        estimated.
      - printed rows ``sink_noise_*``, ``row_noise_*``, ``psrr_*``,
-       ``output_*``, ``leakage_en_low`` and ``leakage_standby`` (FIG); the
+       ``output_*``, ``leakage_en_low`` and ``leakage_standby`` (CI); the
        plots of ``make plots`` (PLT)
 
 Of the minor items of this review, three are settled here:

@@ -96,7 +96,7 @@ test trim-range-below {0.5 uA lies below the trim range} -body {
     trim::code [case below_range.txt] $ascending
 } -returnCodes error -result "trim: [case below_range.txt]: 0.5 uA is outside the trim range"
 
-# Code 0 reaches up to 1 / (0.6 + 0.0125) = 1.70213 uA and code 31 down to
+# Code 0 reaches up to 1 / (0.6 - 0.0125) = 1.70213 uA and code 31 down to
 # 1 / (1.375 + 0.0125) = 0.720721 uA.
 foreach {name text expected} {
     inside_top.txt 1.702 0

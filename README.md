@@ -32,138 +32,119 @@ drawn, and in that run they are simulated from their Magic extraction
 (capacitance only), while the mirror, start-up and bank stay schematic with
 junction areas and estimated wire loads. The schematic column comes from the
 same configuration with the two `layout` keys taken out, run as
-`signoff run --only spec` on a scratch copy. Each cell gives the least and the
-greatest value over the corners where the row runs.
+`signoff run --only spec -j 2` on a scratch copy. Each cell gives the least and
+the greatest value over the corners where the row runs. The extracted core is
+the `.ci/run` of commit 1be8a86 on a clean clone, and the schematic column is
+the run on commit b9655be, which has the same circuits.
 
 | Row | Limit | Schematic | Extracted core | Corners |
 |---|---|---|---|---|
-| Trimmed current error | 4% | 0.33% to 1.03% | 0.33% to 1.03% | all three, 1.8 V, 27 C |
-| Untrimmed current (code 16) | printed | 0.983 uA to 1.010 uA | 0.983 uA to 1.010 uA | all three, 1.8 V, 27 C |
-| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.82% to 1.95% | 1.81% to 1.95% | all three, 1.8 V |
-| Line, 1.62 V to 1.98 V | 2% | 0.13% to 0.15% | 0.14% to 0.16% | all three |
-| Compliance, 0.4 V to 1.5 V | 1% | 0.042% | 0.0436% (8d70df4) | ss, 1.62 V, 0 C |
-| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.55% | 0.54% | tt |
-| Start-up after a 10 us ramp to 1.62 V | 50 us | 25.2 us to 31.1 us | 25.5 us to 31.7 us | all three |
-| Supply current with eight sinks | 32 uA | 23.3 uA | 23.26 uA (8d70df4) | tt |
-| Sink error at code 16 | 5% | 0.33% | 0.33% | tt |
-| Sink spread over column levels | 2% | 0.010% to 0.020% | 0.010% to 0.020% | all three |
+| Trimmed current error | 4% | 0.53% to 0.84% | 0.53% to 0.84% | all three, 1.8 V, 27 C |
+| Untrimmed current (code 16) | printed | 0.981 uA to 1.008 uA | 0.981 uA to 1.008 uA | all three, 1.8 V, 27 C |
+| Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.78% to 1.93% | 1.78% to 1.93% | all three, 1.8 V |
+| Line, 1.62 V to 1.98 V | 2% | 0.16% to 0.19% | 0.17% to 0.20% | all three |
+| Compliance, 0.4 V to 1.5 V | 1% | 0.0436% | 0.0436% | ss, 1.62 V, 0 C |
+| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.59% | 0.62% | tt |
+| Start-up after a 10 us ramp to 1.62 V | 50 us | 25.6 us to 31.7 us | 26.0 us to 32.2 us | all three |
+| Supply current with eight sinks | 32 uA | 24.9 uA | 24.9 uA | tt |
+| Sink error at code 16 | 5% | 0.53% | 0.53% | tt |
+| Sink spread over column levels | 2% | 0.011% to 0.021% | 0.011% to 0.021% | all three |
 | Core loop gain | 0.9 | 0.47 to 0.51 | 0.47 to 0.51 | all three |
-| Model against transistors, trimmed, 10 C to 80 C | 2% | 0.100% to 0.102% | 0.073% to 0.101% (8b51be8) | all three, 1.8 V |
+| Model against transistors, trimmed, 10 C to 80 C | 2% | 0.100% to 0.102% | 0.100% to 0.103% | all three, 1.8 V |
 
 The project adds its own rows for cases found in design review, in the same
-runs. Fast events (a code change, a row change) are sensed at the SINK pin,
-through a 0 V source between the pin and its column.
+runs. Fast events (a code change, a row change, a wake) are sensed at the SINK
+pin, through a 0 V source between the pin and its column.
 
 | Row | Limit | Schematic | Extracted core | Corners |
 |---|---|---|---|---|
-| Trim change while running, peak over the higher settled current | 1.1 | 1.0001 | 1.0004 to 1.027 | all three |
-| Trim change while running, dip under the lower settled current | 0.9 or more | 0.991 to 0.994 | 0.953 to 0.987 | all three |
-| Trim change while running, back within 1% | 5 us | 2.8 us to 3.7 us | 3.3 us to 4.2 us | all three |
-| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.77% to 2.75% | 2.60% to 3.81% (8d70df4) | all three |
-| Row change, SINK0 back within 1% | 0.5 us | 0.035 us to 0.044 us | 0.035 us to 0.044 us | all three |
-| Start overshoot, peak sink current over settled | 1.2 | 1.001 to 1.003 | 1.001 to 1.002 | all three, 1.62 V and 1.98 V |
-| Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.10% | 0.37% to 2.30% | all three, 1.8 V, 27 C |
-| Untrimmed current, sigma of the same 20 samples | printed | 0.0171 uA to 0.0176 uA | 0.0233 uA to 0.0240 uA | all three, 1.8 V, 27 C |
-| Start-up, 20 mismatch samples | 50 us each | 28.9 us to 32.9 us | 29.5 us to 34.0 us | ss, 1.62 V, 0 C |
-| Sink current with EN low | 1 nA | 0.21 nA to 0.27 nA | 0.21 nA to 0.27 nA | all three, 1.62 V |
-| Supply current with EN low | 100 nA | 0.69 nA to 1.35 nA | 0.71 nA to 1.20 nA | all three, 1.62 V |
+| Trim change while running, peak over the higher settled current | 1.1 | 1.0001 | 1.0004 to 1.026 | all three |
+| Trim change while running, dip under the lower settled current | 0.9 or more | 0.990 to 0.993 | 0.954 to 0.987 | all three |
+| Trim change while running, back within 1% | 5 us | 2.87 us to 3.77 us | 3.35 us to 4.23 us | all three |
+| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.89% to 2.94% | 1.87% to 2.92% | all three |
+| Row change, SINK0 back within 1% | 0.5 us | 0.043 us to 0.056 us | 0.043 us to 0.048 us | all three |
+| Start overshoot, peak sink current over settled | 1.2 | 1.002 to 1.006 | 1.002 to 1.005 | all three, 1.62 V and 1.98 V |
+| Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.56% | 0.28% to 2.35% | all three, 1.8 V, 27 C |
+| Untrimmed current, sigma of the same 20 samples | printed | 0.0271 uA to 0.0280 uA | 0.0268 uA to 0.0276 uA | all three, 1.8 V, 27 C |
+| Start-up, 20 mismatch samples | 50 us each | 30.2 us to 33.9 us | 31.0 us to 35.1 us | ss, 1.62 V, 0 C |
+| Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.27 nA | all three, 1.62 V |
+| Supply current with EN low | 100 nA | 0.90 nA to 1.50 nA | 0.92 nA to 1.35 nA | all three, 1.62 V |
 | Ramp-phase current against a later restart | 2% | 0 | 0 | all three, 1.62 V |
 | SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.019 mV | all three |
 | SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
 | Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
+| Sink current in standby, mean over the last 2 us of 20 us | 1 nA | 0.017 nA to 0.022 nA | 0.017 nA to 0.022 nA | all three |
+| Wake, every sink back within 1%, after 0.5 us, 2 us and 20 us of standby | 1 us | 0.22 us to 0.35 us | 0.22 us to 0.35 us | all three |
+| Wake, peak sink current over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.007 | all three |
+| Supply current of the IP in standby | printed | 16.7 uA to 17.5 uA | 16.7 uA to 17.5 uA | all three |
+| Sink current after a start with STBY high, mean over the 10 us before the wake | 1 nA | 0.008 nA to 0.013 nA | 0.008 nA to 0.013 nA | all three |
+| Peak sink current during a start with STBY high | printed | 0.30 nA to 0.67 nA | 0.29 nA to 0.66 nA | all three |
+| Wake after a start with STBY high, every sink back within 1% | 1 us | 0.056 us to 0.20 us | 0.056 us to 0.21 us | all three |
+| Wake after a start with STBY high, peak over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.007 | all three |
+| Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.020% to 0.056% | 0.015% to 0.048% | all three |
+| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 0.20% to 0.56% | 0.64% to 1.01% | all three |
 
-Both columns come from the runs of commit 4bb7867: the extracted core from
-`.ci/run` on a clean clone, the schematic from `signoff run --only spec -j 4`
-on a copy without the `layout` keys. Mismatch spreads the untrimmed current by
-about 2.4% sigma on the extracted core and 1.7% on the schematic, and process
-by 0.983 uA to 1.010 uA. Over the 60 samples of the extracted core the
-untrimmed current lay between 0.949 uA and 1.059 uA, and the production trim
-returned codes 14 to 18, out of the 0 to 31 range. The extracted netlists
-hold the dummies and another device order, so the fixed-seed draws fall on
-other devices, and a sigma from 20 samples is itself uncertain by about 16%.
-The gap between the two sigmas was not investigated further.
-
-A cell or row that names a commit comes from a later run on the extracted core.
-Commit 8d70df4 carries the present standby switches, and its figures come from
-`signoff sim signoff/dentil.toml standby --samples 0 -j 2` and from `signoff
-sim` of the `compliance`, `function` and `column_step` benches. Commit 8b51be8
-carries the present model, and its figures come from `tclsh
-model/make_corners.tcl 2`, which runs `signoff sim signoff/dentil.toml model
---corner CORNER --samples 0 -j 1` at each corner on the circuits of commit
-17577e8 (first-cut standby switch). Every other cell is still that of commit
-4bb7867, before the STBY pin, and the schematic column was not rerun for it.
-The standby rows and the model's delay and dip rows are project rows as well.
-
-| Row | Limit | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 85 C | Run |
-|---|---|---|---|---|---|
-| Sink current in standby, mean over the last 2 us of 20 us | 1 nA | 0.192 nA | 0.172 nA | 0.240 nA | 8d70df4 |
-| Wake from running, every sink back within 1% | 1 us | 0.126 us | 0.650 us | 0.366 us | 8d70df4 |
-| Wake from running, peak sink current over settled | 1.1 | 1.0016 | 1.0010 | 1.0013 | 8d70df4 |
-| Supply current of the IP in standby | printed | 15.30 uA | 15.05 uA | 15.86 uA | 8d70df4 |
-| Sink current after a start with STBY high, mean over the 10 us before the wake | 1 nA | 0.162 nA | 0.229 nA | 0.176 nA | 8d70df4 |
-| Peak sink current during a start with STBY high | printed | 3.22 nA | 2.94 nA | 3.71 nA | 8d70df4 |
-| Wake after a start with STBY high, every sink back within 1% | 1 us (stretch) | 2.37 us | 3.58 us | 2.20 us | 8d70df4 |
-| Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.043% | 0.043% | 0.070% | 8b51be8 |
-| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 1.26% | 1.75% | 1.09% | 8b51be8 |
-
-The wake after a start with STBY high misses its 1 us at every corner. After
-such a start the isolated sink has never carried its channel charge, so its
-gate dips as the channel forms and recovers through the gate filter. The row
-is printed as a stretch row and gates nothing while the standby circuit is
-still open to change. The same run prints the overshoot after that wake
-(`standby_start_overshoot`, 1.1, stretch), which is not quoted here. The peak
-during a start with STBY high is the cascode source charging from the column as
-VCN rises.
+Mismatch spreads the untrimmed current by about 2.7% sigma, and process by
+0.981 uA to 1.008 uA. Over the 60 samples of the extracted core the untrimmed
+current lay between 0.925 uA and 1.043 uA, and the production trim returned
+codes 14 to 19, out of the 0 to 31 range. The extracted netlists hold the
+dummies and another device order, so the fixed-seed draws fall on other
+devices, and a sigma from 20 samples is itself uncertain by about 16%. The
+peaks after a wake are taken from the pin charge over the bench's 5 ns steps,
+because at single solver points the pin shows spikes that carry almost no
+charge (see the design failures).
 
 Figures for the integrator are printed at every corner and judged by no limit.
-They come from `signoff sim signoff/dentil.toml noise psrr output --corner
-tt_1v80_27C,ss_1v62_0C,ff_1v98_85C --samples 0 -j 2` and from `signoff sim` of
-the `leakage` bench, both on commit 8c943f1 (extracted core, first-cut standby
-switch), each corner at its own supply and temperature. Their definitions are
-in the datasheet.
+They come from the `noise`, `psrr`, `output` and `leakage` benches in the same
+CI run, each corner at its own supply and temperature. Their definitions are in
+the datasheet.
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.62 V, 0 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
-| SINK0 noise density at 1 kHz | 5.15 pA/rtHz | 5.45 pA/rtHz | 4.80 pA/rtHz |
-| SINK0 noise density at 100 kHz | 1.97 pA/rtHz | 2.08 pA/rtHz | 1.92 pA/rtHz |
-| SINK0 noise, 1 kHz to 1 MHz | 1.290 nA (0.129%) | 1.294 nA (0.129%) | 1.287 nA (0.129%) |
-| Row noise density at 1 kHz | 4.95 pA/rtHz | 5.18 pA/rtHz | 4.60 pA/rtHz |
-| Row noise density at 100 kHz | 1.63 pA/rtHz | 1.57 pA/rtHz | 1.61 pA/rtHz |
-| Row noise, 1 kHz to 1 MHz | 0.857 nA (0.0857%) | 0.819 nA (0.0819%) | 0.850 nA (0.0850%) |
-| Supply rejection at 1 kHz | 33.7 dB | 30.9 dB | 35.5 dB |
-| Supply rejection at 100 kHz | 8.55 dB | 7.94 dB | 8.93 dB |
-| Supply rejection at 1 MHz | 10.2 dB | 13.3 dB | 9.66 dB |
-| Least supply rejection, 1 kHz to 1 MHz | 6.09 dB | 6.63 dB | 6.18 dB |
-| SINK0 output resistance and capacitance at 0.4 V | 790 Mohm, 43.5 fF | 1032 Mohm, 39.2 fF | 345 Mohm, 74.3 fF |
-| SINK0 output resistance and capacitance at 1.5 V | 2539 Mohm, 7.12 fF | 2570 Mohm, 8.17 fF | 2707 Mohm, 6.46 fF |
-| Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0033 pA, 9.27 pA | 0.0022 pA, 8.14 pA | 0.0032 pA, 10.70 pA |
-| Sink leakage with STBY high, SINK pins at 1.5 V, 0 C and 85 C | 0.0110 pA, 10.57 pA | 0.0074 pA, 9.73 pA | 0.0177 pA, 11.89 pA |
+| SINK0 noise density at 1 kHz | 5.29 pA/rtHz | 5.62 pA/rtHz | 4.93 pA/rtHz |
+| SINK0 noise density at 100 kHz | 2.02 pA/rtHz | 2.14 pA/rtHz | 1.97 pA/rtHz |
+| SINK0 noise, 1 kHz to 1 MHz | 1.318 nA (0.132%) | 1.324 nA (0.132%) | 1.315 nA (0.131%) |
+| Row noise density at 1 kHz | 5.08 pA/rtHz | 5.33 pA/rtHz | 4.73 pA/rtHz |
+| Row noise density at 100 kHz | 1.67 pA/rtHz | 1.62 pA/rtHz | 1.65 pA/rtHz |
+| Row noise, 1 kHz to 1 MHz | 0.878 nA (0.0878%) | 0.841 nA (0.0841%) | 0.871 nA (0.0871%) |
+| Supply rejection at 1 kHz | 44.3 dB | 42.1 dB | 45.5 dB |
+| Supply rejection at 100 kHz | 10.5 dB | 10.6 dB | 10.6 dB |
+| Supply rejection at 1 MHz | 12.3 dB | 15.7 dB | 11.8 dB |
+| Least supply rejection, 1 kHz to 1 MHz | 8.49 dB | 9.43 dB | 8.50 dB |
+| SINK0 output resistance and capacitance at 0.4 V | 763 Mohm, 43.4 fF | 993 Mohm, 39.3 fF | 333 Mohm, 74.2 fF |
+| SINK0 output resistance and capacitance at 1.5 V | 2459 Mohm, 7.14 fF | 2483 Mohm, 8.21 fF | 2614 Mohm, 6.48 fF |
+| Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0014 pA, 9.96 pA | 0.0055 pA, 8.51 pA | 0.0012 pA, 12.01 pA |
+| Sink leakage with STBY high, SINK pins at 1.5 V, 0 C and 85 C | 0.0017 pA, 3.97 pA | 0.0017 pA, 3.96 pA | 0.0017 pA, 3.99 pA |
 
 The supply rejection is poor at 100 kHz and above. The filters' gate line VRG
-follows VDD up to about 100 kHz and couples into the sink gates through the
-filters, and VCP lags VDD. At 0 C the leakage lies within a few femtoamperes of the floor
-of about 2 fA that the bench's gmin of 1e-15 S leaves.
+follows VDD through three long pfets into 1.7 pF, a corner near 40 kHz, and
+couples into the sink gates through the filters, and VCP lags VDD. The
+schematic run reads 15.1 dB at 100 kHz and 12.7 dB at its least (tt), so the drawn trim cell costs about 4 dB, which it couples from VDD into
+VGN through its pfet junctions and wires. At 0 C the leakage lies within a few
+femtoamperes of the floor of about 2 fA that the bench's gmin of 1e-15 S
+leaves.
 
 Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
 `signoff/dentil_trim.toml`, in which signoff checks the layout against the
 kit's KLayout deck and Magic's full rules, matches it to its schematic, and
 simulates one row on the extracted cell with the other leaves as schematics.
-Both end `SIGNOFF PASS` in the same CI run. Each cell was also run once in a
-scratch copy of its configuration with `parasitics = "rc"` (wire resistance),
-`signoff run SCRATCH --only spec -j 2`: `dentil_scm` gave 0.981 uA to
-1.025 uA and `dentil_trim` 0.0032% to 0.0098%, both inside their limits.
+Both end `SIGNOFF PASS` in the same CI run. Each cell was also run once on
+commit b88d615 in a scratch copy of its configuration with `parasitics = "rc"`
+(wire resistance), `signoff run SCRATCH --only spec -j 2`: `dentil_scm` gave
+0.981 uA to 1.025 uA and `dentil_trim` 0.0022% to 0.0062%, both inside their limits.
 
 | Cell | Area | Wiring capacitance | Row | Limit | Extracted, over the three corners |
 |---|---|---|---|---|---|
 | `dentil_scm` | 5050 um2 (102.2 um x 49.4 um) | 439 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.985 uA to 1.028 uA |
-| `dentil_trim` | 37556 um2 (271.6 um x 138.2 um) | 3761 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.0002% to 0.0041% |
+| `dentil_trim` | 37556 um2 (271.6 um x 138.2 um) | 3761 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.00005% to 0.0104% |
 
 The crossings of process, supply and temperature outside the three corners
 (sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
-in `doc/crossings.rst`. There every row holds except the settling after a row
-change at ss 1.98 V 0 C and fs 1.98 V 85 C (1.69 us and 1.75 us against
-0.5 us), which stands in `signoff/pending` with the three changes that were
-tried.
+in `doc/crossings.rst`, on the schematic of commit 6d26699. There every row
+holds, the standby rows included (wake within 0.39 us, peak at most 1.006),
+except the settling after a row change at ss 1.98 V 0 C and fs 1.98 V 85 C
+(1.71 us and 1.79 us against 0.5 us), which stands in `signoff/pending` with
+the three changes that were tried.
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with
 their least, typical and greatest values, the trim procedure, start-up and
@@ -229,33 +210,32 @@ outside the first microsecond after each edge). The delays are measured at the
 supplies where `model_timing` compares them, so that row checks how the model
 applies them and not its interpolation.
 
-The coefficients below are those of `tclsh model/make_corners.tcl 2` on commit
-8b51be8, which runs `signoff sim signoff/dentil.toml model --corner CORNER
---samples 0 -j 1` at each corner on the circuits of commit 17577e8 (extracted
-core). TEMP_EXPONENT and TEMP_CURVATURE are read from the
-`model/dentil_corners.svh` that this run wrote. The parameters themselves are
-in A, s, V and 1/V. The three rows of the same run are under Results.
+The coefficients below are those of `tclsh model/make_corners.tcl 3` (`make
+model-params`) on commit b9655be, which runs `signoff sim signoff/dentil.toml
+model --corner CORNER --samples 0 -j 1` at each corner on the extracted core and
+wrote the `model/dentil_corners.svh` of commit adaf01d. The parameters
+themselves are in A, s, V and 1/V. The model's three rows, from the CI run,
+are under Results.
 
 | Coefficient | tt 27 C | ss 0 C | ff 85 C |
 |---|---|---|---|
-| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.9786 uA | 0.9645 uA | 0.9926 uA |
-| TEMP_EXPONENT | 0.00976 | 0.0124 | 0.00715 |
-| TEMP_CURVATURE | 0.448 | 0.448 | 0.448 |
-| SUPPLY_SLOPE | 1.17%/V | 1.24%/V | 1.11%/V |
-| SUPPLY_KICK | 0.227 /V | 0.237 /V | 0.203 /V |
-| T_KICK | 2.06 us | 2.18 us | 2.07 us |
-| I_OFF | 0.53 nA | 0.32 nA | 0.76 nA |
-| I_STANDBY | 0.29 nA | 0.28 nA | 0.32 nA |
-| VDD_OFF | 1.032 V | 1.060 V | 0.966 V |
-| VDD_ON | 1.188 V | 1.260 V | 1.053 V |
-| T_SUPPLY at 1.62 V, 1.8 V, 1.98 V | 21.4, 16.7, 14.3 us | 23.9, 17.6, 14.6 us | 19.0, 15.9, 14.2 us |
-| T_ENABLE at 1.62 V, 1.8 V, 1.98 V | 20.2, 14.9, 12.0 us | 23.0, 16.2, 12.7 us | 17.3, 13.6, 11.4 us |
-| T_WAKE at 1.62 V, 1.8 V, 1.98 V | 0.80, 0.57, 0.44 us | 1.04, 0.57, 0.46 us | 0.76, 0.58, 0.47 us |
-| T_TRIM | 0.95 us | 0.99 us | 0.97 us |
+| I_UNTRIMMED, code 16, 27 C, 1.8 V | 0.9948 uA | 0.9812 uA | 1.0083 uA |
+| TEMP_EXPONENT | 0.0210 | 0.0243 | 0.0165 |
+| TEMP_CURVATURE | 0.458 | 0.457 | 0.460 |
+| SUPPLY_SLOPE | 0.248%/V | 0.265%/V | 0.216%/V |
+| SUPPLY_KICK | 0.177 /V | 0.182 /V | 0.160 /V |
+| T_KICK | 2.46 us | 2.65 us | 2.44 us |
+| I_OFF | 0.79 nA | 0.47 nA | 0.91 nA |
+| I_STANDBY | 0.030 nA | 0.030 nA | 0.037 nA |
+| VDD_OFF | 1.038 V | 1.063 V | 0.970 V |
+| VDD_ON | 1.192 V | 1.267 V | 1.062 V |
+| T_SUPPLY at 1.62 V, 1.8 V, 1.98 V | 21.8, 17.0, 14.5 us | 24.3, 17.9, 14.9 us | 19.4, 16.2, 14.3 us |
+| T_ENABLE at 1.62 V, 1.8 V, 1.98 V | 20.3, 15.1, 12.3 us | 23.0, 16.3, 12.9 us | 17.4, 13.8, 11.7 us |
+| T_WAKE at 1.62 V, 1.8 V, 1.98 V | 0.084, 0.078, 0.080 us | 0.098, 0.083, 0.085 us | 0.216, 0.209, 0.206 us |
+| T_TRIM | 0.96 us | 0.99 us | 0.97 us |
 
-These coefficients were measured with the first-cut standby switch, which
-lowered the current by about 2% and raised the supply slope. The present switch
-costs about 0.2%, and the coefficients will be regenerated on the final circuit.
+T_WAKE is measured after 10 us of standby. After only 0.5 us of standby the
+`standby` bench finds wakes of up to 0.35 us (CI run, ff).
 
 `tests/model.test` runs the self-checking testbench `model/dentil_tb.sv` in
 Icarus. It covers EN low, every code against the trim table, the temperature
@@ -408,15 +388,16 @@ make plots         # the datasheet's plots in doc/, from bench runs at the three
 ```
 
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
-would, and then `make test`. On a clean clone of commit 4bb7867 with an empty
-HOME it took 10 min 38 s on eight cores, and all three configurations ended
-`SIGNOFF PASS`. The same run on commit b0e5c29, which changed only the model's
-default coefficients, the documents, the crossings and the pending list, took
-9 min 32 s and gave the same figures. The two-core time (28 min 47 s, `taskset -c 0,1 bash .ci/run`)
-was measured on the design before the trim and gate-line repair and was not
-repeated. `make test` prints `signoff/pending`, the list of what is not built
-or not met yet. It now holds only that crossing miss, which `make crossings`
-reports as `SIGNOFF OPEN` and which CI does not run.
+would, and then `make test`. On a clean clone of commit 1be8a86 with an empty
+HOME it took 30 min 13 s on eight cores, while the crossings, the schematic
+column and the plots ran on the same machine for its first 22 minutes, and all
+three configurations ended `SIGNOFF PASS`. The run before it, on commit
+d82521b with the machine to itself, took 20 min 29 s, and it failed only
+`signoff/dentil_trim.toml` (see the design failures). The two-core time was
+not measured for the present benches. `make test` prints `signoff/pending`,
+the list of what is not built or not met yet. It now holds only the crossing
+miss, which `make crossings` reports as `SIGNOFF OPEN` and which CI does not
+run.
 
 ## Files
 
