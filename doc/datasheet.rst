@@ -1560,7 +1560,7 @@ the current that VGN and VCN kept. The ``standby`` bench holds STBY high for
 sink was back within 1% of its settled current within 0.35 us at every corner,
 and it never rose above 1.01 times that current (see Electrical
 characteristics, run CI). The crossings give the same within 0.39 us (see the
-Crossings).
+Crossings document).
 
 EN low overrides STBY. With EN low every sink is off and the core is powered
 down whatever the level of STBY. If the IP starts, from the supply or from EN,
