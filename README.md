@@ -388,13 +388,13 @@ make plots         # the datasheet's plots in doc/, from bench runs at the three
 ```
 
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
-would, and then `make test`. On a clean clone of commit 1be8a86 with an empty
-HOME it took 30 min 13 s on eight cores, while the crossings, the schematic
-column and the plots ran on the same machine for its first 22 minutes, and all
-three configurations ended `SIGNOFF PASS`. The run before it, on commit
-d82521b with the machine to itself, took 20 min 29 s, and it failed only
-`signoff/dentil_trim.toml` (see the design failures). The two-core time was
-not measured for the present benches. `make test` prints `signoff/pending`,
+would, and then `make test`. On a clean clone of commit 7fca80f with an empty
+HOME and the machine to itself it took 24 min 30 s on eight cores, all three
+configurations ended `SIGNOFF PASS`, and every row gave the same figure as the
+run of commit 1be8a86 quoted above. That run took 30 min 13 s, because the
+crossings, the schematic column and the plots shared the machine for its first
+22 minutes. The two-core time was not measured for the present benches.
+`make test` prints `signoff/pending`,
 the list of what is not built or not met yet. It now holds only the crossing
 miss, which `make crossings` reports as `SIGNOFF OPEN` and which CI does not
 run.
