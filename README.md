@@ -389,15 +389,15 @@ make plots         # the datasheet's plots in doc/, from bench runs at the three
 
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
 would, and then `make test`. On a clean clone of commit 7fca80f with an empty
-HOME and the machine to itself it took 24 min 30 s on eight cores, all three
-configurations ended `SIGNOFF PASS`, and every row gave the same figure as the
-run of commit 1be8a86 quoted above. That run took 30 min 13 s, because the
-crossings, the schematic column and the plots shared the machine for its first
-22 minutes. The two-core time was not measured for the present benches.
-`make test` prints `signoff/pending`,
-the list of what is not built or not met yet. It now holds only the crossing
-miss, which `make crossings` reports as `SIGNOFF OPEN` and which CI does not
-run.
+HOME and the machine to itself it took 24 min 30 s on eight cores, and all
+three configurations ended `SIGNOFF PASS`. The rows compared with the run of
+commit 1be8a86 quoted above (standby, code and row changes, supply rejection,
+start-up, mismatch and the model) gave the same figures. That run took
+30 min 13 s, because the crossings, the schematic column and the plots shared
+the machine for its first 22 minutes. The two-core time was not measured for
+the present benches. `make test` prints `signoff/pending`, the list of what is
+not built or not met yet. It now holds only the crossing miss, which `make
+crossings` reports as `SIGNOFF OPEN` and which CI does not run.
 
 ## Files
 
