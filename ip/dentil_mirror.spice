@@ -99,9 +99,4 @@ xncp1 VCP GMI NCP1 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9
 xncp2 NCP1 GMI NCP2 VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xncp3 NCP2 GMI VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=10 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
-* wire estimates, VGP and VCP across the undrawn mirror and on to the trim cell (about 150 um of metal 2)
-* the tracks inside dentil_scm and dentil_trim come from their extraction
-cwgp VGP VSS 15f
-cwcp VCP VSS 15f
-
 .ends dentil_mirror
