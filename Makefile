@@ -20,7 +20,10 @@ tools:
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "missing PDK: set PDK_ROOT to the folder holding sky130A" >&2; exit 1; }
 
 # each script writes its cell as GDS into the folder it runs in
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/dentil.gds
+
+# the top cell reads the leaves' GDS and writes its LEF beside its own
+build/layout/dentil.gds: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl ip/%.spice
 	@mkdir -p build/layout

@@ -1,6 +1,6 @@
-# Generates doc/dentil_scm.png and doc/dentil_trim.png from the GDS that
-# `make layout` writes. Run by `make layout-png` with a Python that has the
-# klayout module (PYTHON_EXE).
+# Generates a picture of each drawn cell and of the macro in doc/ from the GDS
+# that `make layout` writes. Run by `make layout-png` with a Python that has
+# the klayout module (PYTHON_EXE).
 import os
 import sys
 
@@ -12,12 +12,12 @@ layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
 
 # drawing layers only; text, pin and boundary layers clutter a small picture
 shown = {
-    (64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
-    (66, 44), (67, 44), (68, 44), (69, 44), (94, 20), (93, 44), (95, 20),
+    (64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
+    (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (94, 20), (93, 44), (95, 20),
 }
 
 status = 0
-for cell in ("dentil_scm", "dentil_trim"):
+for cell in ("dentil_scm", "dentil_trim", "dentil_mirror", "dentil_startup", "dentil_bank", "dentil"):
     gds = os.path.join(root, "build", "layout", cell + ".gds")
     if not os.path.isfile(gds):
         print(f"{gds} is missing: run make layout first", file=sys.stderr)

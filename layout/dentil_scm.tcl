@@ -66,6 +66,13 @@ proc draw_mcon {x y {width 0.17}} {
     sky130::mcon_draw
 }
 
+# metal 3 pad on a metal 2 track, for a via stack from the level above
+proc draw_pad {x y} {
+    box values [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    sky130::via2_draw
+    paint_box m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
 proc on_grid {x} {
     expr {round($x * 200) / 200.0}
 }
@@ -131,6 +138,9 @@ foreach row $rows {
         set track_y($slot) $ty
         set track_width($slot) $width
         set net [expr {$slot in $used ? $slot : "VSS"}]
+        if {$net eq "VSS"} {
+            lappend vss_tracks $ty
+        }
         set reach [expr {$bus_x($net) + $bus_width($net) / 2.0}]
         paint_box m2 -$reach [expr {$ty - $width / 2.0}] $reach [expr {$ty + $width / 2.0}]
         foreach side {-1 1} {
@@ -181,8 +191,15 @@ foreach tap $taps {
     }
 }
 
-# buses, each net labelled once on its right-hand bus
-# VSS is labelled at the middle of both of its buses, so neither side is its far end
+# buses, each net labelled once on its right-hand bus, ports on a metal 3 pad
+# at the top track of their bus. VSS has a pad on both of its buses, at the
+# track nearest the middle, so neither side is its far end.
+set vss_pad [lindex $vss_tracks 0]
+foreach ty $vss_tracks {
+    if {abs($ty - $ring_middle) < abs($vss_pad - $ring_middle)} {
+        set vss_pad $ty
+    }
+}
 foreach net [concat [dict keys $inner_buses] [dict keys $outer_buses]] {
     set x $bus_x($net)
     set half [expr {$bus_width($net) / 2.0}]
@@ -190,19 +207,24 @@ foreach net [concat [dict keys $inner_buses] [dict keys $outer_buses]] {
         paint_box m1 [expr {$side * $x - $half}] [expr {$bus_low($net) - 0.2}] \
             [expr {$side * $x + $half}] [expr {$bus_high($net) + 0.2}]
     }
+    set index [lsearch $ports $net]
     if {$net eq "VSS"} {
-        set places [list [list -$x $ring_middle] [list $x $ring_middle]]
+        set places [list [list -$x $vss_pad] [list $x $vss_pad]]
+    } elseif {$index >= 0} {
+        set places [list [list $x $bus_high($net)]]
     } else {
         set places [list [list $x [expr {$bus_high($net) - 0.05}]]]
     }
-    set index [lsearch $ports $net]
     foreach place $places {
         lassign $place label_x label_y
-        box values [expr {$label_x - $half}]um [expr {$label_y - 0.15}]um \
-            [expr {$label_x + $half}]um [expr {$label_y + 0.15}]um
-        label $net n metal1
         if {$index >= 0} {
+            draw_pad $label_x $label_y
+            label $net n metal3
             port make [expr {$index + 1}]
+        } else {
+            box values [expr {$label_x - $half}]um [expr {$label_y - 0.15}]um \
+                [expr {$label_x + $half}]um [expr {$label_y + 0.15}]um
+            label $net n metal1
         }
     }
 }

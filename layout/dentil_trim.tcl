@@ -646,21 +646,44 @@ foreach {net width} $buses {
     }
 }
 
-# ports, in the order of the subcircuit
-proc pin {index name layer x y {width 0.3} {height 0.3}} {
+# ports, in the order of the subcircuit, each on metal 3 for the level above
+proc pin {index name x y {width 0.4} {height 0.7}} {
     centred_box $x $y $width $height
-    label $name c $layer
+    paint metal3
+    label $name c metal3
     port make $index
 }
-pin 1 VDD metal3 0 0 1.0 1.0
-pin 2 VSS metal3 0 $vss_rail 1.0 1.0
-pin 3 VGP metal1 [expr {-$bus_x(VGP)}] 0
-pin 4 VCP metal1 [expr {-$bus_x(VCP)}] 0
-for {set bit 0} {$bit < 5} {incr bit} {
-    pin [expr {5 + $bit}] TRIM$bit metal2 [expr {$section_left($bit) + 0.5}] $track_at(top,TRIM$bit)
+
+# via stack up to metal 3 from a track on metal 1 or 2
+proc pad {x y from} {
+    if {$from eq "metal1"} {
+        via $x $y
+    }
+    centred_box $x $y 0.3 0.3
+    sky130::via2_draw
 }
-pin 10 VGN metal2 -1.0 $vgn_gate
-pin 11 VCN metal2 0 $vcn_track
+
+pin 1 VDD 0 0 1.0 1.0
+pin 2 VSS 0 $vss_rail 1.0 1.0
+foreach {index net} {3 VGP 4 VCP} {
+    set x [expr {-$bus_x($net)}]
+    pad $x 0 metal1
+    pin $index $net $x 0
+}
+
+# each trim pad at the outer end of its track, which keeps the middle of the
+# band clear for routes from below
+for {set bit 0} {$bit < 5} {incr bit} {
+    set x [expr {$section_left($bit) < 0 ? $track_low(top,TRIM$bit) : $track_high(top,TRIM$bit)}]
+    pad $x $track_at(top,TRIM$bit) metal2
+    pin [expr {5 + $bit}] TRIM$bit $x $track_at(top,TRIM$bit)
+}
+
+# VGN and VCN either side of the centre line, which carries VDD from below
+pad -5.0 $vgn_gate metal2
+pin 10 VGN -5.0 $vgn_gate
+pad 5.0 $vcn_track metal2
+pin 11 VCN 5.0 $vcn_track
 
 select top cell
 gds write dentil_trim
