@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := ngspice tclsh magic iverilog vvp $(SIGNOFF)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := dentil_scm dentil_trim
+LAYOUTS := dentil_scm dentil_trim dentil_bank
 
 .PHONY: all test tools table layout layout-png clean
 

@@ -132,8 +132,4 @@ xdc5 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 
 xdc6 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdc7 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=20 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* wire estimate, 80 um of metal 2 or 3 past eight columns at 0.1 ff/um
-cw0 VGN VSS 8f
-cw1 VCN VSS 8f
-
 .ends dentil_bank
