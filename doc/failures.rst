@@ -448,3 +448,23 @@ standby bench now takes each peak from the pin charge over 5 ns steps. On the
 new hold line that reads 1.001 to 1.007 at the three corners and the eight
 crossings (schematic, outside signoff), and 1.001 and 1.002 at ff and tt
 1.98 V 85 C, where the 0.5 ns runs read 1.001 and 1.002.
+
+Start-up row blind to a stuck sense
+-----------------------------------
+The first ``startup_block`` bench of the drawn start-up cell timed the settling
+of I_C against its own final value. With the sense device's gate planted on
+VSS in a scratch copy, the injectors kept pulling, the core settled at 2.79 uA
+and the figure read a shorter time (12.4 us at tt), which passed. The bench now
+starts a second core, kicked by switches from 10 us to 20 us and then left
+alone, and times I_C against that core's current. The same fault then reads
+100 us, and the row sets a lower limit of 12 us as well as the upper one, so a
+start that is too fast also fails.
+
+Bank rail too thin for wire resistance
+--------------------------------------
+The first drawing of ``dentil_bank`` carried the sinks' source switches to a
+VSS rail of 1.1 um of metal 2 and metal 3, fed at its two ends. In a scratch
+copy of ``signoff/dentil_bank.toml`` with ``parasitics = "rc"`` the eight sinks
+spread by 0.019% to 0.022% in a bowl, the end sinks highest, because their
+sources sit nearest the feeds. The rail is now 2.6 um wide, and the same run
+gives 0.0116% to 0.0135%. With capacitance only the spread is 0%.
