@@ -31,7 +31,7 @@ build/layout/%.gds: layout/%.tcl ip/%.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@" >&2; exit 1; }
 
-# pictures of the two layouts in doc/, from the GDS that make layout writes
+# pictures of the layouts in doc/, from the GDS that make layout writes
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
