@@ -329,7 +329,8 @@ conduct about twice as hard as at 1.62 V. SINK0 then stays 1.1% to 1.25% away
 for about 1.7 us while the stepping columns fall, and again after they rise, as
 their sinks leave and re-enter saturation and their gate charge moves through
 VGN. At 1.62 V the trim settling, not the row change, is the tight figure
-(3.85 us at fs 1.62 V 0 C here, 4.23 us at ss on the extracted core in CI),
+(3.85 us at fs 1.62 V 0 C here, 4.26 us at ss with every leaf extracted in the
+CI run of commit 7b21bc8),
 so the filters cannot simply be made slower. Three changes were tried on
 scratch copies of the schematic of commit b0e5c29, before the STBY pin, each
 judged by the ``column_step`` bench at ss 1.98 V 0 C and fs 1.98 V 85 C and the

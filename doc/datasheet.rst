@@ -30,6 +30,8 @@ Features
   17.0 uA is the IP's own (see Electrical characteristics).
 - No clock or register of its own. EN, STBY and the trim bits are CMOS levels
   from the sensor's registers.
+- Delivered as a drawn macro of 348.2 um by 276.5 um (0.096 mm2) with a LEF
+  view, the sink pins at a 21 um pitch on its top edge.
 
 Block diagram
 -------------
@@ -285,37 +287,41 @@ The figures in the tables below name the run that made them, by key:
      - Netlist
    * - CI
      - ``signoff run signoff/dentil.toml``, run by ``.ci/run`` (``make test``)
-       in a clean clone of commit 1be8a86
-     - extracted core: ``dentil_scm`` and ``dentil_trim`` from their Magic
-       extraction (capacitance only), the mirror, start-up and bank as
-       schematic with junction areas and estimated wire loads
-   * - SCM
-     - ``signoff run signoff/dentil_scm.toml``, in the same CI run
-     - ``dentil_scm`` extracted, the other leaves schematic
-   * - TRM
-     - ``signoff run signoff/dentil_trim.toml``, in the same CI run
-     - ``dentil_trim`` extracted, the other leaves schematic
+       in a clean clone of commit 7b21bc8
+     - extracted: every leaf from its Magic extraction (capacitance only)
+       under the schematic levels ``dentil_core`` and ``dentil``
+   * - SCM, MIR, STU, TRM, BNK
+     - ``signoff run signoff/dentil_scm.toml``, ``dentil_mirror.toml``,
+       ``dentil_startup.toml``, ``dentil_trim.toml`` and ``dentil_bank.toml``,
+       in the same CI run
+     - the one leaf extracted, the other leaves schematic
+   * - MAC
+     - ``signoff run signoff/dentil_macro.toml``, in the same CI run
+     - the macro extracted flat, its routes between the leaves included
    * - SCH
      - ``signoff run --only spec -j 2`` on a copy of ``signoff/dentil.toml``
-       without its two ``layout`` keys, commit b9655be
-     - schematic
+       without its ``layout`` keys, commit b9655be
+     - schematic, with wire estimates for the leaves then undrawn
    * - XNG
      - ``signoff run signoff/crossings/crossings.toml -j 3`` (the
        configuration that ``make crossings`` runs), commit 6d26699
      - schematic
    * - PLT
      - ``make plots``, commit 6d26699
-     - extracted core as in run CI
+     - ``dentil_scm`` and ``dentil_trim`` extracted, the other leaves
+       schematic
    * - MOD
      - ``tclsh model/make_corners.tcl 3`` (``make model-params``) on commit
        b9655be, which runs ``signoff sim signoff/dentil.toml model --corner
        CORNER --samples 0 -j 1`` at each corner and wrote the
        ``model/dentil_corners.svh`` of commit adaf01d
-     - the model against the extracted core
+     - the model, against ``dentil_scm`` and ``dentil_trim`` extracted and
+       the other leaves schematic
 
-Commits b9655be to 1be8a86 differ only in the model's coefficient sets, the
-documents and the crossings' configuration, so every run is on the same
-circuits. CI runs the ``standby``, ``noise``, ``psrr``, ``output``,
+Commits b9655be to 7b21bc8 have the same circuits. Between them the
+mirror, start-up, bank and macro were drawn, the wire estimates of the
+undrawn leaves gave way to their extraction, and the model's coefficient sets,
+the documents and the crossings' configuration changed. CI runs the ``standby``, ``noise``, ``psrr``, ``output``,
 ``leakage`` and ``model`` benches as well, so their figures are those of run
 CI.
 
@@ -350,7 +356,7 @@ row is marked so.
      - uA
      -
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Trimmed current error, worst sink from 1.00 uA
      - as above
      - 0.53
@@ -359,16 +365,16 @@ row is marked so.
      - %
      - 4
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Trimmed current error, 20 mismatch samples a corner
      - as above, each sample trimmed from its own code-16 measurement
-     - 0.28
-     - 1.74
-     - 2.35
+     - 0.32
+     - 1.77
+     - 1.91
      - %
      - 4 each (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Untrimmed sink current
      - code 16, 1.8 V, 27 C, mean of eight sinks
      - 0.9812
@@ -377,16 +383,16 @@ row is marked so.
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Untrimmed current, sigma of 20 mismatch samples
      - as above
-     - 0.0268
-     - 0.0272
-     - 0.0276
+     - 0.0247
+     - 0.0251
+     - 0.0254
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink current at code 16, mean of eight sinks
      - the corner's supply and temperature
      - 0.9823
@@ -395,7 +401,7 @@ row is marked so.
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink error at code 16, worst sink from 1.00 uA
      - 1.8 V, 27 C
      -
@@ -404,7 +410,7 @@ row is marked so.
      - %
      - 5
      - tt
-     - extracted core, CI
+     - extracted, CI
    * - Drift, trimmed, peak to peak over 0 C to 85 C, of the 27 C value
      - 1.8 V, nine temperatures, worst sink
      - 1.78
@@ -413,25 +419,25 @@ row is marked so.
      - %
      - 25 (stretch 12)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Line, current change from 1.62 V to 1.98 V, of the 1.8 V value
      - code 16, worst sink
-     - 0.170
-     - 0.185
-     - 0.199
+     - 0.175
+     - 0.190
+     - 0.204
      - %
      - 2
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Compliance, current change as SINK0 sweeps 0.4 V to 1.5 V
      - code 16, SINK0 driven through 1 kohm
-     - 0.0436
+     - 0.0440
      -
-     - 0.0436
+     - 0.0440
      - %
      - 1
      - ss
-     - extracted core, CI
+     - extracted, CI
    * - Spread of the eight sinks across column levels
      - code 16, the corner's supply and temperature
      - 0.011
@@ -440,93 +446,93 @@ row is marked so.
      - %
      - 2
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink-to-sink mismatch, sigma of SINK0 against SINK1
      - code 16, 50 mismatch samples, untrimmed
      -
-     - 0.62
+     - 0.45
      -
      - %
      - 1.5 (stretch 0.7)
      - tt
-     - extracted core, CI
+     - extracted, CI
    * - Start-up, settling within 2% after a 10 us supply ramp
      - 1.62 V, from the start of the ramp, worst of ramp and two EN restarts
-     - 26.0
-     - 29.2
-     - 32.2
+     - 26.5
+     - 29.8
+     - 32.8
      - us
      - 50
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Start-up, 20 mismatch samples
      - as above
-     - 31.0
+     - 31.4
      -
-     - 35.1
+     - 35.4
      - us
      - 50 each (project)
      - ss
-     - extracted core, CI
+     - extracted, CI
    * - Start overshoot, peak sink current over its settled value
      - 1.62 V and 1.98 V, ramp, EN restart and 2 us EN-low pulse
-     - 1.0015
-     - 1.0027 (1.62 V), 1.0042 (1.98 V)
-     - 1.0052
+     - 1.0014
+     - 1.0025 (1.62 V), 1.0039 (1.98 V)
+     - 1.0047
      -
      - 1.2 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Trim change while running, peak sink current over the higher settled
        value
      - the corner's supply and temperature, codes 15, 16, 15, 16, 24, 0, 31
        and 0 every 10 us, each sink at its pin
      - 1.0004
-     - 1.0122
-     - 1.0262
+     - 1.0120
+     - 1.0259
      -
      - 1.1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Trim change while running, lowest sink current over the lower settled
        value
      - as above
-     - 0.9542
-     - 0.9654
-     - 0.9873
+     - 0.9546
+     - 0.9658
+     - 0.9875
      -
      - 0.9 or more (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Trim change while running, settling of every sink within 1% of its new
        value
      - as above
-     - 3.35
-     - 3.38
-     - 4.23
+     - 3.37
+     - 3.40
+     - 4.26
      - us
      - 5 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Row change, largest excursion of SINK0 from its settled current
      - columns 1 to 7 step from 1.5 V to 0.9 V in 10 ns and back, SINK0 at its
        pin
-     - 1.87
-     - 2.40
-     - 2.92
+     - 1.95
+     - 2.50
+     - 3.04
      - %
      - 5 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Row change, settling of SINK0 within 1% after each step
      - as above
-     - 0.043
-     - 0.048
-     - 0.048
+     - 0.037
+     - 0.046
+     - 0.055
      - us
      - 0.5 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Supply current with the eight sinks
      - code 16, the corner's supply and temperature
      - 24.6
@@ -535,7 +541,7 @@ row is marked so.
      - uA
      - 32 (at tt)
      - all three, judged at tt
-     - extracted core, CI
+     - extracted, CI
    * - Supply current of the IP alone, VDD pin
      - as above
      - 16.7
@@ -544,25 +550,25 @@ row is marked so.
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink current with EN low, largest sink
      - 1.62 V
-     - 0.219
-     - 0.240
-     - 0.274
+     - 0.221
+     - 0.241
+     - 0.275
      - nA
      - 1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Supply current with EN low
      - 1.62 V
-     - 0.918
-     - 0.919
-     - 1.352
+     - 0.934
+     - 0.936
+     - 1.381
      - nA
      - 100 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Core current I_C
      - code 16, the corner's supply and temperature, from a supply ramp
      - 0.9847
@@ -571,7 +577,7 @@ row is marked so.
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Core loop gain, peak magnitude
      - Tian probe at VGP, operating point from a transient start
      - 0.473
@@ -580,34 +586,34 @@ row is marked so.
      -
      - 0.9
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink current in standby, largest sink
      - STBY high for 20 us while running, mean over its last 2 us
-     - 0.017
-     - 0.017
-     - 0.022
+     - 0.020
+     - 0.020
+     - 0.026
      - nA
      - 1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Wake, every sink back within 1% of its settled value
      - from STBY falling after 20 us of standby while running
-     - 0.217
-     - 0.281
-     - 0.350
+     - 0.102
+     - 0.231
+     - 0.349
      - us
      - 1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Wake, peak sink current over its settled value
      - as above
      - 1.0017
-     - 1.0025
-     - 1.0067
+     - 1.0031
+     - 1.0100
      -
      - 1.1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Supply current of the IP in standby
      - STBY high while running, mean over the last 2 us
      - 16.72
@@ -616,35 +622,35 @@ row is marked so.
      - uA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Sink current after a start with STBY high, largest sink
      - start from the supply ramp or from EN with STBY high, mean over the
        10 us before the wake
-     - 0.008
-     - 0.008
-     - 0.013
+     - 0.009
+     - 0.010
+     - 0.014
      - nA
      - 1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Peak sink current during a start with STBY high
      - as above, from the end of the ramp or the rise of EN to the wake
-     - 0.29
-     - 0.66
-     - 0.66
+     - 0.46
+     - 0.59
+     - 0.59
      - nA
      - printed
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Wake after a start with STBY high, every sink back within 1%
      - as above
-     - 0.056
-     - 0.056
-     - 0.209
+     - 0.066
+     - 0.066
+     - 0.181
      - us
      - 1 (project)
      - all three
-     - extracted core, CI
+     - extracted, CI
    * - Model against transistors, trimmed sink current
      - 1.8 V, 10 C to 80 C, the code of the trim procedure, worst sink
      - 0.100
@@ -653,27 +659,27 @@ row is marked so.
      - %
      - 2
      - all three
-     - model against the extracted core, CI
+     - model against the extracted IP, CI
    * - Model against transistors, start and wake delays
      - start from the supply and from EN, wake from standby, 1.62 V and
        1.98 V, worst sink
-     - 0.015
-     - 0.021
-     - 0.048
+     - 0.020
+     - 0.023
+     - 0.057
      - %
      - 10 (project)
      - all three
-     - model against the extracted core, CI
+     - model against the extracted IP, CI
    * - Model against transistors through a supply dip
      - 1.8 V to 1.5 V for 20 us with 1 us edges, every sink, leaving out the
        first microsecond after each edge
-     - 0.64
-     - 0.85
+     - 0.86
      - 1.01
+     - 1.26
      - %
      - 2 (project)
      - all three
-     - model against the extracted core, CI
+     - model against the extracted IP, CI
 
 The specification sets the compliance row at ss and 0 C only, and the supply
 current at tt only. The ss and ff figures of the supply current, the sink
@@ -690,20 +696,20 @@ the bench named in each caption at the three corners.
 .. figure:: plot_temperature.png
 
    Trimmed sink current, mean of eight, against temperature at 1.8 V at the
-   three process corners. Points are the extracted core and lines the model,
+   three process corners. Points are the transistors of run PLT and lines the model,
    with the model's fitting temperatures filled. Bench ``model``.
 
 .. figure:: plot_supply.png
 
    Change of the SINK0 current from its value at 1.8 V, in percent, against
    supply from 1.62 V to 1.98 V at code 16, each process corner at its
-   temperature, extracted core. Bench ``line``.
+   temperature, run PLT. Bench ``line``.
 
 .. figure:: plot_compliance.png
 
    Change of the SINK0 current from its value at a node voltage of 1.0 V, in
    percent, as the node sweeps 0.4 V to 1.5 V at code 16 at the three corners,
-   extracted core. Bench ``compliance``.
+   run PLT. Bench ``compliance``.
 
 Noise, supply rejection and the SINK pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -729,11 +735,11 @@ the sinks on their column loads except where a pin is held.
      - 2.14
      - 1.97
    * - SINK0 noise, 1 kHz to 1 MHz, rms (nA)
-     - 1.318
-     - 1.324
      - 1.315
+     - 1.320
+     - 1.311
    * - SINK0 noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
-     - 0.132
+     - 0.131
      - 0.132
      - 0.131
    * - Row noise density at 1 kHz (pA/rtHz)
@@ -745,45 +751,45 @@ the sinks on their column loads except where a pin is held.
      - 1.62
      - 1.65
    * - Row noise, 1 kHz to 1 MHz, rms (nA)
-     - 0.878
-     - 0.841
-     - 0.871
+     - 0.874
+     - 0.838
+     - 0.867
    * - Row noise, 1 kHz to 1 MHz, rms, of 1.00 uA (%)
-     - 0.0878
-     - 0.0841
-     - 0.0871
+     - 0.0874
+     - 0.0838
+     - 0.0867
    * - Supply rejection at 1 kHz (dB)
-     - 44.3
-     - 42.1
-     - 45.5
+     - 43.5
+     - 41.5
+     - 44.5
    * - Supply rejection at 100 kHz (dB)
-     - 10.5
-     - 10.6
-     - 10.6
+     - 8.87
+     - 9.12
+     - 8.96
    * - Supply rejection at 1 MHz (dB)
-     - 12.3
-     - 15.7
-     - 11.8
+     - 11.7
+     - 15.2
+     - 11.1
    * - Least supply rejection, 1 kHz to 1 MHz (dB)
-     - 8.49
-     - 9.43
-     - 8.50
+     - 6.86
+     - 7.90
+     - 6.91
    * - SINK0 output resistance at 0.4 V (Mohm)
      - 763
      - 993
      - 333
    * - SINK0 output capacitance at 0.4 V (fF)
-     - 43.4
-     - 39.3
-     - 74.2
+     - 45.3
+     - 41.2
+     - 76.1
    * - SINK0 output resistance at 1.5 V (Mohm)
      - 2459
      - 2483
      - 2614
    * - SINK0 output capacitance at 1.5 V (fF)
-     - 7.14
-     - 8.21
-     - 6.48
+     - 8.96
+     - 10.0
+     - 8.29
 
 The noise is that of SINK0, sensed through a noiseless current-controlled
 source. The ``.noise`` run takes its operating point from a transient start,
@@ -806,6 +812,10 @@ line VRG follows VDD through three long pfets into 1.7 pF, a corner near
 and VCP lags VDD. The drawn trim cell adds about 0.3 pF from VDD into VGN
 through its pfet junctions and a wire. On the schematic (run SCH) the least
 rejection is 12.7 dB to 13.5 dB and the figure at 100 kHz 14.8 dB to 15.5 dB.
+The drawn mirror costs another 2.3 dB. With the layout keys of ``dentil_scm``
+and ``dentil_trim`` alone the least rejection at tt is 9.26 dB, with the mirror
+drawn as well 6.95 dB, and the drawn start-up and bank each move it by less
+than 0.1 dB (``signoff sim`` of the ``psrr`` bench at tt on commit 7b21bc8).
 
 For the output figures SINK0 is held at 0.4 V or 1.5 V by a source and the
 other seven sinks stay on their column loads. With Y the admittance into the
@@ -829,8 +839,8 @@ the solver's own.
      - ss, 1.62 V
      - ff, 1.98 V
    * - EN low
-     - 0.0014 / 9.96
-     - 0.0055 / 8.51
+     - 0.0015 / 9.96
+     - 0.0034 / 8.51
      - 0.0012 / 12.01
    * - STBY high, EN high
      - 0.0017 / 3.97
@@ -910,7 +920,7 @@ Trim results
 ~~~~~~~~~~~~
 
 The ``trim`` bench of run CI applies this procedure, with the file written from
-the simulated sinks, at 1.8 V and 27 C at each process corner (extracted core).
+the simulated sinks, at 1.8 V and 27 C at each process corner (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -934,8 +944,8 @@ the simulated sinks, at 1.8 V and 27 C at each process corner (extracted core).
      - 0.84%
 
 Over the 20 mismatch samples at each of the three process corners the measured
-current lay between 0.925 uA and 1.043 uA, the codes returned were 14 to 19,
-and the worst trimmed sink was 0.28% to 2.35% from 1.00 uA.
+current lay between 0.927 uA and 1.042 uA, the codes returned were 14 to 19,
+and the worst trimmed sink was 0.32% to 1.91% from 1.00 uA.
 
 The ``codes`` bench simulates the whole IP at a spread of codes, and ``make
 plots`` runs it at 1.8 V and 27 C at each process corner for the plot below.
@@ -989,7 +999,7 @@ The figures are the mean of the eight sinks in run PLT.
 .. figure:: plot_trim.png
 
    Mean sink current against trim code at 1.8 V and 27 C at the three process
-   corners, extracted core. The points are simulated codes (bench ``codes``,
+   corners. The points are simulated codes (bench ``codes``,
    run PLT), and each dashed line is the trim table's gains times that
    corner's own code-16 current.
 
@@ -1002,15 +1012,15 @@ without exceeding 1.2 times it, and no inrush reaches the columns, because VGN
 is held at VSS until the bank's cascode line is up. VCN must first charge its
 18 pF, which its 2 uA of unit copies do in about 5 us, and VGN then charges its
 own 11 pF and the sink gates through their filters. The start is slowest at
-ss, 1.62 V, 0 C (32.2 us). While the supply ramps through about 0.5 V to 1.3 V,
+ss, 1.62 V, 0 C (32.8 us). While the supply ramps through about 0.5 V to 1.3 V,
 before the start-up's devices turn on, each sink carries about 0.14 uA for about
 5 us (``make plots``, all three corners), well below its settled current.
 
 Pulling EN low turns every sink off (under 1 nA) and the IP's supply current
 drops below 1.6 nA. The columns are then no longer biased. A column line is held
 only by its load and drifts up toward the level that the load sets, which the
-benches do not record. Raising EN again restarts the reference in 17.7 us to
-23.2 us at 1.62 V, and the sinks return to the same currents as after the ramp
+benches do not record. Raising EN again restarts the reference in 18.3 us to
+24.1 us at 1.62 V, and the sinks return to the same currents as after the ramp
 (the project row ``startup_final`` prints 0% at all three corners). With EN low,
 GWI, GSB and VCS inside ``dentil_scm`` are left floating. The ``startup`` bench
 therefore includes a 2 us EN-low pulse, which restarts from whatever level they
@@ -1034,51 +1044,51 @@ the enable buffer's edge current.
      - Unit
    * - Settling within 2% after the supply ramp
      - 1.62 V
-     - 32.2
-     - 29.2
-     - 26.0
+     - 32.8
+     - 29.8
+     - 26.5
      - us
    * -
      - 1.98 V
-     - 21.3
-     - 20.5
-     - 19.8
+     - 21.7
+     - 21.0
+     - 20.2
      - us
    * - Settling within 2% after EN rises
      - 1.62 V
-     - 23.2
-     - 20.5
-     - 17.7
+     - 24.1
+     - 21.3
+     - 18.3
      - us
    * -
      - 1.98 V
-     - 13.0
-     - 12.4
-     - 11.8
+     - 13.5
+     - 12.8
+     - 12.2
      - us
    * - Settling within 2% after a 2 us EN-low pulse
      - 1.62 V
-     - 22.9
-     - 20.3
-     - 17.4
+     - 23.8
+     - 21.0
+     - 18.0
      - us
    * -
      - 1.98 V
-     - 12.8
-     - 12.2
-     - 11.7
+     - 13.2
+     - 12.6
+     - 12.0
      - us
    * - Peak sink current over settled, worst of the three starts
      - 1.62 V
-     - 1.0015
-     - 1.0027
-     - 1.0041
+     - 1.0014
+     - 1.0025
+     - 1.0038
      -
    * -
      - 1.98 V
-     - 1.0037
-     - 1.0042
-     - 1.0052
+     - 1.0035
+     - 1.0039
+     - 1.0047
      -
    * - Peak supply current of the IP during the starts
      - 1.62 V
@@ -1088,33 +1098,33 @@ the enable buffer's edge current.
      - uA
    * -
      - 1.98 V
-     - 24.2
-     - 24.4
-     - 24.8
+     - 25.5
+     - 25.7
+     - 26.0
      - uA
    * - Largest sink current, EN low
      - 1.62 V
-     - 0.219
-     - 0.240
-     - 0.274
+     - 0.221
+     - 0.241
+     - 0.275
      - nA
    * -
      - 1.98 V
-     - 0.220
-     - 0.240
-     - 0.274
+     - 0.222
+     - 0.242
+     - 0.276
      - nA
    * - Supply current of the IP, EN low
      - 1.62 V
-     - 0.918
-     - 0.919
-     - 1.352
+     - 0.934
+     - 0.936
+     - 1.381
      - nA
    * -
      - 1.98 V
-     - 1.139
-     - 1.132
-     - 1.576
+     - 1.155
+     - 1.149
+     - 1.604
      - nA
 
 The specification's start-up row is the 1.62 V figure. The 1.98 V figures are
@@ -1125,7 +1135,7 @@ else.
 
    SINK0 current and VDD through the 10 us ramp to 1.62 V (left), and SINK0
    current and EN after EN is raised at 350 us (right), at the three corners,
-   extracted core. Drawn by ``make plots`` in run PLT from ``signoff sim
+   drawn by ``make plots`` in run PLT from ``signoff sim
    signoff/dentil.toml startup`` at each corner.
 
 Model
@@ -1245,7 +1255,7 @@ required::
     iverilog -g2012 -grelative-include -o sim.vvp PATH/model/dentil.sv top.sv
 
 The ``model`` bench (``benches/model.tcl``) measures the coefficients on the
-extracted core at the corner's process and temperature:
+netlist of its run at the corner's process and temperature:
 
 - the temperature law from the untrimmed sinks at 0 C, 27 C and 85 C, and the
   supply slope from 1.62 V and 1.98 V at 27 C;
@@ -1360,11 +1370,13 @@ command above.
 Layout
 ------
 
-``dentil_scm`` and ``dentil_trim`` hold the devices whose matching sets the
-current, and are drawn. Each is built by one Magic Tcl script in ``layout/``
-from the PDK's device generators, and ``make layout`` writes their GDS into
-``build/layout/``. Both pass DRC in the PDK's KLayout deck and in Magic's full
-rules, and match their schematics in LVS. Antenna and density rules are not run.
+Every leaf is drawn by one Magic Tcl script in ``layout/`` from the PDK's
+device generators, and ``layout/dentil.tcl`` places the five leaves into the
+macro ``dentil`` and wires them. ``make layout`` writes the GDS of every cell
+and the macro's LEF into ``build/layout/``. Every cell passes DRC in the PDK's
+KLayout deck and in Magic's full rules and matches its schematic in LVS, and
+the macro's LEF passes signoff's checks. Antenna and density rules are not
+run.
 
 .. list-table::
    :header-rows: 1
@@ -1376,40 +1388,88 @@ rules, and match their schematics in LVS. Antenna and density rules are not run.
      - Extracted figure, least to greatest over the three corners
    * - ``dentil_scm``
      - 5050 um2 (102.2 um x 49.4 um)
-     - 439 fF
-     - core current I_C after a 10 us ramp, 0.985 uA (ss) to 1.028 uA (ff),
-       limit 0.97 uA to 1.04 uA (project), run SCM
+     - 440 fF
+     - core current I_C after a 10 us ramp, 0.985 uA (ss) to 1.028 uA (ff), limit 0.97 uA to
+       1.04 uA (project), run SCM
+   * - ``dentil_mirror``
+     - 8608 um2 (166.7 um x 51.7 um)
+     - 1366 fF
+     - largest difference of the MI, WI, SBS and SBS cascode feeds from the
+       reference branch, 0.0008% (tt) to 0.0020% (ff), limit 0.05% (project), run MIR
+   * - ``dentil_startup``
+     - 1607 um2 (46.5 um x 34.6 um)
+     - 183 fF
+     - time from the start of a 10 us ramp until I_C stays within 2% of a
+       core started by switches, 13.3 us (ff) to 19.3 us (ss), limits 12 us to 21.5 us (project),
+       run STU
    * - ``dentil_trim``
      - 37556 um2 (271.6 um x 138.2 um)
-     - 3761 fF
+     - 3762 fF
      - sink current at codes 0 and 31 over code 16 against the trim table,
-       0.0002% (tt) to 0.0041% (ff), limit 0.05% (project), run TRM
+       0.00005% (tt) to 0.0104% (ss), limit 0.05% (project), run TRM
+   * - ``dentil_bank``
+     - 16396 um2 (318.1 um x 51.6 um)
+     - 554 fF
+     - spread of the eight sinks at code 16 with every column at one level,
+       0% at every corner, limit 0.05% (project), run BNK
+   * - ``dentil``, the macro
+     - 96265 um2 (348.2 um x 276.5 um)
+     - 6789 fF
+     - worst sink error at code 16, 0.53% (tt), limit 5%, and spread of
+       the eight sinks over column levels, 0.011% (ss) to 0.021% (ff), limit
+       2%, project rows that repeat two of the specification's, run MAC
 
-Areas and wiring capacitance are from runs SCM and TRM, whose extraction is
-capacitance only. Each cell was also run once from a scratch copy of its
-configuration with ``parasitics = "rc"``, which adds the wire resistance, by
-``signoff run SCRATCH.toml --only spec -j 2``. The results are below, and both
-lie inside their limits.
+Areas and wiring capacitance are from the runs named, whose extraction is
+capacitance only. The leaves hold 69217 um2 of the macro's area. Each cell was
+also run once from a scratch copy of its configuration with
+``parasitics = "rc"``, which adds the wire resistance, by ``signoff run
+SCRATCH.toml --only spec -j 2`` (the macro by a whole ``signoff run``). The
+results are below, and every one lies inside its limits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 40 20 20 20
 
    * - Figure, with wire resistance
      - ss
      - tt
      - ff
-   * - ``dentil_scm`` core current I_C
+   * - ``dentil_scm`` core current I_C (commit b88d615)
      - 0.981 uA
      - 0.994 uA
      - 1.025 uA
+   * - ``dentil_mirror`` largest feed difference (commit cfbb182)
+     - 0.0022%
+     - 0.0006%
+     - 0.0018%
+   * - ``dentil_startup`` settling of I_C (commit b78ea07)
+     - 19.30 us
+     - 15.11 us
+     - 13.32 us
    * - ``dentil_trim`` gain at codes 0 and 31 against the trim table
+       (commit b88d615)
      - 0.0032%
      - 0.0053%
      - 0.0098%
+   * - ``dentil_bank`` spread of the eight sinks (commit 297e1b4)
+     - 0.0135%
+     - 0.0128%
+     - 0.0116%
+   * - ``dentil`` spread of the eight sinks over column levels
+       (commit a68b695)
+     - 0.0119%
+     - 0.0147%
+     - 0.0167%
 
 The core current with wire resistance is 0.27% to 0.34% below the figure with
-capacitance only.
+capacitance only. The macro with wire resistance gives a mean sink current of
+0.989 uA at tt and a worst sink error of 1.10% there (0.53% with capacitance
+only). Almost all of that shift lies inside the leaves: the leaves with wire
+resistance and no top-level wires gave a mean of 0.98914 uA at tt, and the
+macro's 0.98900 uA, so the routes between the leaves cost 0.014%. The trim
+takes up such a shift in production. With capacitance only the bank's spread is
+0% at every corner, so its row there guards the wiring, and only the run with
+wire resistance shows the drop along the VSS rail.
 
 In ``dentil_scm`` the 27 units of W 8 L 3 (M3, M4, the SBS pair and its
 cascodes) fill three rows in common centroid about one centre, with the two SBS
@@ -1422,10 +1482,8 @@ carries the same set of metal 2 tracks over its gates, and a track whose net a
 row does not use is tied to VSS, so every unit of a size sees the same metal.
 VSS, XMI and XWI are joined by metal 1 buses on both sides of every row. A
 substrate ring on VSS surrounds the array, with a tap strip in every gap between
-rows.
-
-.. image:: dentil_scm.png
-   :alt: dentil_scm layout
+rows. Each port has a metal-3 pad at the top of its own bus, where the macro's
+routes land.
 
 In ``dentil_trim`` the 71 PMOS unit copies and 7 dummies form two rows of 39
 columns, each copy with its mirror, cascode and two switches on one diffusion.
@@ -1442,35 +1500,70 @@ sit in two pairs on either side of it. VGN is taken at the master's gates, where
 its line carries no current. The VDD pin is on metal 3 at the centre of the cell
 and the VSS pin at the middle of the VSS rail under the master, and the supply
 rails are strapped at both ends of the cell. Each unit row sits in an n-well
-tapped to VDD at both edges, and a guard ring on VSS surrounds the cell. The
-ports of both cells are labelled on metal in the top cell.
+tapped to VDD at both edges, and a guard ring on VSS surrounds the cell.
+
+In ``dentil_mirror`` the 80 units of W 4 L 5 stand in two rows of 22 columns,
+each column a mirror unit under its own cascode, every unit in the same
+orientation, and each row ended by a dummy column at both sides. The rows read
+``d s c r m w w m r c s s c r m w w m r c s d`` and
+``d r m w s c c s w m r r m w s c c s w m r d``, where r is the reference, m
+and w the MI and WI feeds, s the SBS diode feed, c the SBS cascode feed and d
+a dummy. Each row reads the same from either end and holds every branch four
+times, so all five branches have their centroid at the centre of the array.
+Every unit carries the same metal 2 over its gates. The mirror nodes and
+outputs go to buses at both ends of the array, three VDD rails 3 um wide are
+joined at both ends, and VGP and VCP are joined at both ends of every row. The
+VCP diode and the three NMOS copy devices lie under the lower row.
+
+In ``dentil_bank`` the eight sinks stand in one row of ten columns at a 21 um
+pitch, a dummy at each end, every sink with its source on the left and its gate
+contact below. The cascodes form the row above, with dummies at both ends. Each
+sink's source switch sits on its left and returns to a VSS rail of metal 2 and
+metal 3, 2.6 um wide, joined at both ends to buses that lead to the VSS pin at
+the bottom centre, the same way in every column. The drain switch and ties sit
+between the rows, and each gate filter under its sink with its drain straight
+up to the sink's gate. No metal but the devices' own source and drain stripes
+crosses a sink or cascode gate. The VCN capacitors lie under the columns, and
+the hold replica, the VGN capacitor, the filter line with its capacitor and the
+standby drivers to the right of the row. SINK0 to SINK7 leave on metal 3 at the
+top edge, 21 um apart.
+
+``dentil_startup`` needs no matching. Its pfets share one n-well with a VDD tap
+rail, the five pull-up devices are folded into a block beside the pfet row, and
+the injectors sit at the far end from STU, whose extracted coupling to VGP and
+to VCP is about 0.1 fF each.
+
+The macro stacks the bank on top, with the sink pins on its top edge where the
+columns arrive, the trim cell below it, and the start-up, mirror and SCM cells
+in a row at the bottom. Three channels between the rows carry metal-3 tracks,
+and metal-4 lines run up and down over the leaves. Each route is one line
+placed in the script, with at most one jog, from pin positions that the script
+reads from each leaf. VSS runs on 3 um rails in all three channels, joined at
+both sides of the macro by 3 um metal-4 straps, and VDD on rails in the upper
+two channels with straps of their own and a 2 um line from the mirror to the
+trim cell. VDD, VSS, EN, STBY and TRIM0 to TRIM4 are pins on metal 4 at the
+bottom edge, and STU is not brought out.
+
+.. image:: dentil.png
+   :alt: dentil macro layout
+
+.. image:: dentil_scm.png
+   :alt: dentil_scm layout
 
 .. image:: dentil_trim.png
    :alt: dentil_trim layout
 
+.. image:: dentil_mirror.png
+   :alt: dentil_mirror layout
+
+.. image:: dentil_bank.png
+   :alt: dentil_bank layout
+
+.. image:: dentil_startup.png
+   :alt: dentil_startup layout
+
 The pictures are drawn from the GDS by ``doc/layout_png.py`` (``make
 layout-png``).
-
-The mirror, the start-up and the bank are not drawn. They are simulated as
-schematics with junction areas and these wire estimates:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 15 60
-
-   * - Line
-     - Capacitance to VSS
-     - Estimate
-   * - VGP, VCP
-     - 15 fF each
-     - about 150 um of metal 2 across the mirror to the trim cell
-   * - VGN, VCN
-     - 8 fF each
-     - 80 um of metal 2 or 3 past eight columns at 0.1 fF/um
-
-The bank's own capacitors on VGN (11 pF) and VCN (18 pF) are far larger than
-these estimates. The area of the undrawn blocks, which include the bank's MOS
-capacitors, is not estimated here.
 
 Integration
 -----------
@@ -1489,7 +1582,7 @@ lowest column node (SINK0) settled at 0.498 V (ss), 0.533 V (tt) and 0.581 V
 Compliance
 ~~~~~~~~~~
 
-Each sink holds its current within 0.0436% as its node sweeps 0.4 V to 1.5 V at
+Each sink holds its current within 0.044% as its node sweeps 0.4 V to 1.5 V at
 ss, 1.62 V, 0 C (run CI), and within 0.043% to 0.052% at the eight crossings
 (run XNG). The column's pixel source follower must leave at least 0.4 V on the
 SINK node at the lowest pixel level. Below 0.4 V the current is not specified,
@@ -1516,16 +1609,23 @@ capacitance are given under Noise, supply rejection and the SINK pin. The
 benches load each with 2 pF and 5 kohm of column line, and a heavier column was
 not simulated.
 
-VGN and VCN run from the trim cell past all eight sinks and set the current of
-all columns at once, so they should be kept away from column and clock lines.
-They carry capacitance of their own in the bank, 11 pF on VGN and 18 pF on VCN,
-and each sink gate is fed from VGN through its own filter. The filter's gate
-line VRG carries 1.7 pF and is fed from VDD through a long pfet. The wire of
-VGN and VCN was simulated as 8 fF each (80 um), small beside the bank's
-capacitors, and a bank spread over a wider pitch adds wire that was not
-simulated. Each filter should sit beside its own sink, so that the sink gate
-node between them stays short. The benches feed the IP and the columns from one
-supply and one ground, and separate supplies were not simulated.
+The IP is delivered as the macro ``dentil`` with its LEF view
+(``build/layout/dentil.lef``, written by ``make layout``), 348.2 um by
+276.5 um. SINK0 to SINK7 leave in order on metal 3 at the top edge, 21 um
+apart, where the column lines arrive. VDD, VSS, EN, STBY and TRIM0 to TRIM4 are
+metal-4 pins on the bottom edge. The macro uses metal 1 to metal 4, and metal 5
+is free above it. The VSS pin is a 3 um by 1.2 um piece of the left VSS strap,
+so a wide ground should be joined along that strap. A sensor whose column pitch
+is wider than 21 um must fan the column lines out above the macro, and that
+wire adds to the column load, which the benches hold at 2 pF.
+
+VGN and VCN run inside the macro from the trim cell past all eight sinks and
+set the current of all columns at once, so column and clock lines should not be
+routed over the bank or the trim cell on metal 5. They carry capacitance of their
+own in the bank, 11 pF on VGN and 18 pF on VCN, and each sink gate is fed from
+VGN through its own filter beside its sink. The benches feed the IP and the
+columns from one supply and one ground, and separate supplies were not
+simulated.
 
 Control pins
 ~~~~~~~~~~~~
@@ -1538,7 +1638,7 @@ the sensor's registers, through the PDK's standard cells as in the benches, and
 never left floating. The trim code is written after the production trim, and
 may be written again while the IP runs (see Code changes while running). EN low
 is the power-down. Each sink then carries under 1 nA, the column lines float up
-toward their loads, and the reference restarts within 23.2 us (1.62 V) after EN
+toward their loads, and the reference restarts within 24.1 us (1.62 V) after EN
 rises. STBY high is the standby, which keeps the reference running (see
 Standby).
 
@@ -1548,8 +1648,8 @@ Standby
 STBY is low in normal operation. Raising it turns every sink off while the
 core, the trim and the gate lines keep running, and lowering it brings the
 sinks back without a start of the core. Standby therefore suits a pause of the
-columns that must end within a microsecond, where EN low would take 17.7 us to
-23.2 us to restart at 1.62 V (run CI). In standby each sink carries under
+columns that must end within a microsecond, where EN low would take 18.3 us to
+24.1 us to restart at 1.62 V (run CI). In standby each sink carries under
 1 nA, and as with EN low the column lines are held only by their loads and
 drift up toward the level that the loads set, which the benches do not record.
 The IP still draws its own supply current.
@@ -1572,16 +1672,16 @@ the same limits as a wake from running.
 Mismatch
 ~~~~~~~~
 
-The sigma of SINK0 against SINK1 is 0.62% over 50 mismatch samples at tt (run
+The sigma of SINK0 against SINK1 is 0.45% over 50 mismatch samples at tt (run
 CI). Trim moves all eight sinks together, so it leaves this spread between
-columns as it is. The untrimmed current of a die spreads by 0.0272 uA sigma
-(2.7%) over 20 mismatch samples at tt, on top of the process spread of
+columns as it is. The untrimmed current of a die spreads by 0.0251 uA sigma
+(2.5%) over 20 mismatch samples at tt, on top of the process spread of
 0.981 uA to 1.008 uA across the three corners (run CI). The same samples on the
 schematic spread by 0.0275 uA (2.8%, run SCH, see Verification). The SBS pair
 is the most sensitive point, because 1 mV of its offset moves I_C by about 3%.
 Three sigma of the untrimmed spread exceeds the 4% of the trimmed-current row,
 so each die must be trimmed. After trim the worst sink of each of the 60
-samples lay within 2.35% of 1.00 uA (run CI).
+samples lay within 1.91% of 1.00 uA (run CI).
 
 Code changes while running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1592,8 +1692,8 @@ gates at a limited rate, so the master current, and with it every sink, moves
 from the old current to the new one over about 1 us by design. Every sink is
 back within 1% of its new current within 4.3 us. The largest excursions come at
 the carry between codes 15 and 16, where bit 4 moves against bits 0 to 3. There
-a sink overshoots the higher of its two currents by up to 2.7%, or dips below
-the lower one by up to 4.6%, for a few microseconds. All eight sinks move
+a sink overshoots the higher of its two currents by up to 2.6%, or dips below
+the lower one by up to 4.5%, for a few microseconds. All eight sinks move
 together, so a code change should be made outside the sampling of a row.
 
 The ``trim_step`` bench runs at each corner's supply and temperature with the
@@ -1613,18 +1713,18 @@ figure is the worst of the eight sinks over all the changes.
      - Limit (project)
    * - Peak sink current over the higher settled value
      - 1.0004
-     - 1.0122
-     - 1.0262
+     - 1.0120
+     - 1.0259
      - 1.1
    * - Lowest sink current over the lower settled value
-     - 0.9873
-     - 0.9654
-     - 0.9542
+     - 0.9875
+     - 0.9658
+     - 0.9546
      - 0.9 or more
    * - Settling of every sink within 1% of its new value
-     - 4.23 us
-     - 3.38 us
-     - 3.35 us
+     - 4.26 us
+     - 3.40 us
+     - 3.37 us
      - 5 us
 
 On the schematic (run SCH) the same changes peak at 1.0001 and dip to 0.990 at
@@ -1652,23 +1752,23 @@ through their filters. SINK0 is sensed at its pin.
      - ff, 85 C
      - Limit (project)
    * - Largest excursion of SINK0 from its settled current, run CI
-     - 2.92%
-     - 2.40%
-     - 1.87%
+     - 3.04%
+     - 2.50%
+     - 1.95%
      - 5%
    * - SINK0 back within 1% after each step, run CI
-     - 0.044 us
-     - 0.048 us
-     - 0.043 us
+     - 0.055 us
+     - 0.046 us
+     - 0.037 us
      - 0.5 us
    * - Largest move of VCN, run CI
-     - 12.1 mV
-     - 9.9 mV
-     - 8.5 mV
+     - 12.3 mV
+     - 10.0 mV
+     - 8.6 mV
      -
    * - Largest move of VGN, run CI
      - 0.78 mV
-     - 0.81 mV
+     - 0.82 mV
      - 0.70 mV
      -
 
@@ -1681,14 +1781,14 @@ Verification
 ------------
 
 Each binding row of the specification is judged in run CI, at the corners
-that it names, on the extracted core. Only ``dentil_scm`` and ``dentil_trim`` are
-drawn. The mirror, start-up and bank are schematics with estimated wire loads
-wherever a figure says "extracted core". The model is judged against the
-same extracted core by the rows ``model_agreement``, ``model_timing`` and
-``model_dip`` (run MOD, see Model).
+that it names, with every leaf simulated from its extraction. The routes
+between the leaves are drawn in the macro, whose own run MAC simulates the
+whole IP extracted flat. The model is judged against the transistors of run CI
+by the rows ``model_agreement``, ``model_timing`` and ``model_dip`` (see
+Model).
 
-Each figure of this datasheet comes from the schematic, the extracted core or
-the model:
+Each figure of this datasheet comes from the schematic, the extracted leaves,
+the extracted macro or the model:
 
 .. list-table::
    :header-rows: 1
@@ -1700,18 +1800,22 @@ the model:
    * - The specification's rows and the project's rows of the electrical
        characteristics, trim results, start-up, code changes, row changes,
        standby
-     - extracted core
+     - extracted leaves
      - CI
    * - Noise, supply rejection, output resistance and capacitance, leakage
-     - extracted core
+     - extracted leaves
      - CI
    * - Plots, and the sink current by trim code
-     - extracted core, and the model in the temperature plot
+     - ``dentil_scm`` and ``dentil_trim`` extracted, and the model in the
+       temperature plot
      - PLT
-   * - ``dentil_scm`` core current, ``dentil_trim`` gain, areas and wiring
-       capacitance
-     - one drawn cell extracted, the other leaves schematic
-     - SCM, TRM, and the scratch runs with wire resistance under Layout
+   * - The rows of each drawn leaf, areas and wiring capacitance
+     - one leaf extracted, the other leaves schematic
+     - SCM, MIR, STU, TRM, BNK, and the scratch runs with wire resistance
+       under Layout
+   * - The macro's rows and area
+     - the macro extracted flat
+     - MAC
    * - The comparison of schematic and extracted rows below
      - schematic
      - SCH
@@ -1720,10 +1824,10 @@ the model:
      - XNG
    * - Model against the transistors (``model_agreement``,
        ``model_timing``, ``model_dip``)
-     - the model, against the extracted core
+     - the model, against the extracted leaves
      - CI
    * - Model coefficients
-     - the model bench on the extracted core
+     - the model bench on ``dentil_scm`` and ``dentil_trim`` extracted
      - MOD
 
 The same rows were also run on the schematic alone (run SCH). The rows that
@@ -1735,7 +1839,7 @@ moved most between the two are:
 
    * - Row
      - Schematic, run SCH
-     - Extracted core, run CI
+     - Extracted, run CI
      - Corners
    * - Trim change while running, peak over the higher settled value
      - 1.0001
@@ -1743,44 +1847,52 @@ moved most between the two are:
      - all three
    * - Trim change while running, dip under the lower settled value
      - 0.990 to 0.993
-     - 0.954 to 0.987
+     - 0.955 to 0.988
      - all three
    * - Trim change while running, settling within 1%
      - 2.87 us to 3.77 us
-     - 3.35 us to 4.23 us
+     - 3.37 us to 4.26 us
      - all three
    * - Untrimmed current, sigma of 20 mismatch samples
      - 0.0271 uA to 0.0280 uA
-     - 0.0268 uA to 0.0276 uA
+     - 0.0247 uA to 0.0254 uA
      - all three
    * - Trimmed current error, 20 mismatch samples
      - 0.39% to 2.56%
-     - 0.28% to 2.35%
+     - 0.32% to 1.91%
      - all three
    * - Line, 1.62 V to 1.98 V
      - 0.161% to 0.189%
-     - 0.170% to 0.199%
+     - 0.175% to 0.204%
      - all three
    * - Start-up after a 10 us ramp to 1.62 V
      - 25.6 us to 31.7 us
-     - 26.0 us to 32.2 us
+     - 26.5 us to 32.8 us
      - all three
    * - Start-up, 20 mismatch samples
      - 30.2 us to 33.9 us
-     - 31.0 us to 35.1 us
+     - 31.4 us to 35.4 us
      - ss
    * - Supply current with EN low
      - 0.90 nA to 1.50 nA
-     - 0.92 nA to 1.35 nA
+     - 0.93 nA to 1.38 nA
      - all three
    * - Model against every sink through a supply dip
      - 0.20% to 0.56%
-     - 0.64% to 1.01%
+     - 0.86% to 1.26%
      - all three
    * - Sink-to-sink mismatch, sigma
      - 0.59%
-     - 0.62%
+     - 0.45%
      - tt
+   * - Row change, SINK0 deviation
+     - 1.89% to 2.94%
+     - 1.95% to 3.04%
+     - all three
+   * - Least supply rejection, 1 kHz to 1 MHz
+     - 12.7 dB to 13.5 dB
+     - 6.86 dB to 7.90 dB
+     - all three
 
 The sampled rows draw their mismatch with the same seeds in both runs, but the
 extracted netlists hold the dummies and another device order, so the draws fall
@@ -1797,7 +1909,7 @@ The project's rows on the inside of the core all pass in run CI:
      - Limit
      - Corners
    * - SCM middle-node difference, change over 1.62 V to 1.98 V
-     - 0.0186 mV to 0.0195 mV
+     - 0.0196 mV to 0.0207 mV
      - 0.3 mV
      - all three
    * - SBS cascode drain-source voltage
@@ -1839,5 +1951,5 @@ response of the sinks to a row change, to a trim change while running and to
 standby is simulated at the three corners (see Integration). Noise, supply
 rejection, the SINK pin's output impedance and leakage are printed rows at the
 three corners (run CI), and none of them has a limit. The noise is a
-small-signal ``.noise`` figure about the DC operating point. The control pins' input capacitance was not measured, and the area
-of the undrawn blocks, and so of the whole IP, was not estimated.
+small-signal ``.noise`` figure about the DC operating point. The control pins'
+input capacitance was not measured.

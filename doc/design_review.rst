@@ -222,8 +222,8 @@ running, EN pulses, supply steps, column steps), with the current sensed at the
 SINK pin itself, and both drawn cells were read from their GDS and extracted
 once with wire resistance. The model was compared with the extracted core at
 codes, supplies and temperatures that its row does not use. Findings 15 to 25
-are repaired here, and finding 26 is answered except for the area of the whole
-IP. The figures of findings 15 to 21 come from the runs of commit 4bb7867,
+are repaired here. Finding 26 is answered, the area of the whole IP since the
+remaining leaves and the macro were drawn (see the end of this section). The figures of findings 15 to 21 come from the runs of commit 4bb7867,
 before the STBY pin (CI, the extracted core in a clean clone, and SCH, the
 schematic), and those of findings 22 to 26 from the runs CI, MOD and PLT of the
 datasheet, unless a row names another run.
@@ -347,8 +347,8 @@ datasheet, unless a row names another run.
        interpolated linearly in VDD. T_SUPPLY counts from the crossing of
        VDD_ON (finding 23).
      - project row ``model_timing`` (10%), the start from the supply and from
-       EN and the wake at 1.62 V and 1.98 V, every corner: 0.021% (tt),
-       0.015% (ss), 0.048% (ff) (CI); the testbench's delays by supply, and
+       EN and the wake at 1.62 V and 1.98 V, every corner: 0.023% (tt),
+       0.057% (ss), 0.020% (ff) (CI); the testbench's delays by supply, and
        the planted model fault of test fault-5 in ``tests/model.test``
        (enable delays taken at 1.8 V alone)
    * - 23
@@ -366,7 +366,7 @@ datasheet, unless a row names another run.
        and VDD_ON are 1.038 V and 1.192 V at tt (MOD).
      - project row ``model_dip`` (2%), a dip from 1.8 V to 1.5 V for 20 us
        with 1 us edges, every sink outside the first microsecond after each
-       edge, every corner: 0.85% (tt), 1.01% (ss), 0.64% (ff) (CI); the
+       edge, every corner: 1.01% (tt), 1.26% (ss), 0.86% (ff) (CI); the
        testbench's hysteresis checks, and test fault-2 in ``tests/model.test``
        (no hysteresis)
    * - 24
@@ -415,9 +415,9 @@ datasheet, unless a row names another run.
        rejection that these rows show was poor at 100 kHz and above (6.09 dB
        to 6.63 dB at its least on commit 8c943f1). The filters' gate line now
        runs through three long pfets in series, which gives 8.49 dB to
-       9.43 dB (CI), and it is not repaired further here. The area
-       of the undrawn blocks, and so of the whole IP, is still not
-       estimated.
+       9.43 dB on the run of commit 1be8a86, and it is not repaired further
+       here. The whole IP, drawn as the macro ``dentil``, covers 96265 um2
+       (run MAC of the datasheet).
      - printed rows ``sink_noise_*``, ``row_noise_*``, ``psrr_*``,
        ``output_*``, ``leakage_en_low`` and ``leakage_standby`` (CI); the
        plots of ``make plots`` (PLT)
@@ -444,3 +444,26 @@ Four minor items were not taken up and stand as found:
 - The hold node HLD couples 40 mV to 70 mV above VDD when EN rises.
 - The TRIM pins have no tie-down against a long top-level route, so they must
   be driven at all times (see Control pins in the datasheet).
+
+After this review the mirror, the start-up and the bank were drawn, and the
+macro ``dentil`` places the five leaves and wires them with straight routes. Each
+leaf has a configuration of its own with one row on its extraction, and the
+macro has one with two rows on its flat extraction, a LEF view, DRC and LVS.
+Each new cell was also run once with wire resistance (see Layout in the
+datasheet). Three planted faults had patched the schematics of the start-up and
+the bank, which the CI run no longer simulates once those leaves are drawn. They
+now patch the layout scripts and rebuild the leaf, and are still caught by
+``start_overshoot``, ``column_step_deviation`` and ``standby_wake``. The standby
+fault now adds a switch on VCN in the layout, where before it also removed the
+switches in each sink's path.
+
+With every leaf extracted, the least supply rejection over the three corners
+fell from 8.49 dB to 9.43 dB (run of commit 1be8a86) to 6.86 dB to 7.90 dB
+(run CI of the datasheet). One leaf at a time, with
+``signoff sim`` of the ``psrr`` bench at tt on commit 7b21bc8 and the layout
+keys of ``dentil_scm`` and ``dentil_trim`` in place, it read 9.26 dB without
+more drawn leaves, 6.95 dB with the mirror drawn, 9.16 dB with the start-up and
+9.24 dB with the bank. The drawn mirror therefore costs about 2.3 dB at
+100 kHz. Its extraction couples VDD to its inner mirror nodes by 12 fF to 31 fF
+each, which is a likely path, but this was not isolated. The figure has no
+limit and is left as found.

@@ -27,25 +27,26 @@ pfet_01v8.
 
 The specification's rows are judged by `signoff run signoff/dentil.toml` at
 three corners: tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 85 C, each with the
-supply and temperature that a row names. `dentil_scm` and `dentil_trim` are
-drawn, and in that run they are simulated from their Magic extraction
-(capacitance only), while the mirror, start-up and bank stay schematic with
-junction areas and estimated wire loads. The schematic column comes from the
-same configuration with the two `layout` keys taken out, run as
-`signoff run --only spec -j 2` on a scratch copy. Each cell gives the least and
-the greatest value over the corners where the row runs. The extracted core is
-the `.ci/run` of commit 1be8a86 on a clean clone, and the schematic column is
-the run on commit b9655be, which has the same circuits.
+supply and temperature that a row names. Every leaf is drawn, and in that run
+each is simulated from its Magic extraction (capacitance only) under the
+schematic levels `dentil_core` and `dentil`, whose routes between the leaves
+are drawn in the macro and extracted there (see Layout). The schematic column
+comes from the same configuration with the `layout` keys taken out, run as
+`signoff run --only spec -j 2` on a scratch copy of commit b9655be, which has
+the same circuits with the wire estimates of the undrawn leaves (15 fF on VGP
+and VCP, 8 fF on VGN and VCN). Each cell gives the least and the greatest value
+over the corners where the row runs. The extracted column is the `.ci/run` of
+commit 7b21bc8 on a clean clone.
 
-| Row | Limit | Schematic | Extracted core | Corners |
+| Row | Limit | Schematic | Extracted | Corners |
 |---|---|---|---|---|
 | Trimmed current error | 4% | 0.53% to 0.84% | 0.53% to 0.84% | all three, 1.8 V, 27 C |
 | Untrimmed current (code 16) | printed | 0.981 uA to 1.008 uA | 0.981 uA to 1.008 uA | all three, 1.8 V, 27 C |
 | Drift, 0 C to 85 C, trimmed | 25% (stretch 12%) | 1.78% to 1.93% | 1.78% to 1.93% | all three, 1.8 V |
 | Line, 1.62 V to 1.98 V | 2% | 0.16% to 0.19% | 0.17% to 0.20% | all three |
-| Compliance, 0.4 V to 1.5 V | 1% | 0.0436% | 0.0436% | ss, 1.62 V, 0 C |
-| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.59% | 0.62% | tt |
-| Start-up after a 10 us ramp to 1.62 V | 50 us | 25.6 us to 31.7 us | 26.0 us to 32.2 us | all three |
+| Compliance, 0.4 V to 1.5 V | 1% | 0.0436% | 0.0440% | ss, 1.62 V, 0 C |
+| Sink mismatch, sigma of 50 samples | 1.5% (stretch 0.7%) | 0.59% | 0.45% | tt |
+| Start-up after a 10 us ramp to 1.62 V | 50 us | 25.6 us to 31.7 us | 26.5 us to 32.8 us | all three |
 | Supply current with eight sinks | 32 uA | 24.9 uA | 24.9 uA | tt |
 | Sink error at code 16 | 5% | 0.53% | 0.53% | tt |
 | Sink spread over column levels | 2% | 0.011% to 0.021% | 0.011% to 0.021% | all three |
@@ -56,37 +57,37 @@ The project adds its own rows for cases found in design review, in the same
 runs. Fast events (a code change, a row change, a wake) are sensed at the SINK
 pin, through a 0 V source between the pin and its column.
 
-| Row | Limit | Schematic | Extracted core | Corners |
+| Row | Limit | Schematic | Extracted | Corners |
 |---|---|---|---|---|
 | Trim change while running, peak over the higher settled current | 1.1 | 1.0001 | 1.0004 to 1.026 | all three |
-| Trim change while running, dip under the lower settled current | 0.9 or more | 0.990 to 0.993 | 0.954 to 0.987 | all three |
-| Trim change while running, back within 1% | 5 us | 2.87 us to 3.77 us | 3.35 us to 4.23 us | all three |
-| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.89% to 2.94% | 1.87% to 2.92% | all three |
-| Row change, SINK0 back within 1% | 0.5 us | 0.043 us to 0.056 us | 0.043 us to 0.048 us | all three |
-| Start overshoot, peak sink current over settled | 1.2 | 1.002 to 1.006 | 1.002 to 1.005 | all three, 1.62 V and 1.98 V |
-| Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.56% | 0.28% to 2.35% | all three, 1.8 V, 27 C |
-| Untrimmed current, sigma of the same 20 samples | printed | 0.0271 uA to 0.0280 uA | 0.0268 uA to 0.0276 uA | all three, 1.8 V, 27 C |
-| Start-up, 20 mismatch samples | 50 us each | 30.2 us to 33.9 us | 31.0 us to 35.1 us | ss, 1.62 V, 0 C |
-| Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.27 nA | all three, 1.62 V |
-| Supply current with EN low | 100 nA | 0.90 nA to 1.50 nA | 0.92 nA to 1.35 nA | all three, 1.62 V |
+| Trim change while running, dip under the lower settled current | 0.9 or more | 0.990 to 0.993 | 0.955 to 0.988 | all three |
+| Trim change while running, back within 1% | 5 us | 2.87 us to 3.77 us | 3.37 us to 4.26 us | all three |
+| Row change, seven columns stepping 0.6 V in 10 ns, SINK0 deviation | 5% | 1.89% to 2.94% | 1.95% to 3.04% | all three |
+| Row change, SINK0 back within 1% | 0.5 us | 0.043 us to 0.056 us | 0.037 us to 0.055 us | all three |
+| Start overshoot, peak sink current over settled | 1.2 | 1.002 to 1.006 | 1.001 to 1.005 | all three, 1.62 V and 1.98 V |
+| Trimmed current error, 20 mismatch samples | 4% each | 0.39% to 2.56% | 0.32% to 1.91% | all three, 1.8 V, 27 C |
+| Untrimmed current, sigma of the same 20 samples | printed | 0.0271 uA to 0.0280 uA | 0.0247 uA to 0.0254 uA | all three, 1.8 V, 27 C |
+| Start-up, 20 mismatch samples | 50 us each | 30.2 us to 33.9 us | 31.4 us to 35.4 us | ss, 1.62 V, 0 C |
+| Sink current with EN low | 1 nA | 0.22 nA to 0.27 nA | 0.22 nA to 0.28 nA | all three, 1.62 V |
+| Supply current with EN low | 100 nA | 0.90 nA to 1.50 nA | 0.93 nA to 1.38 nA | all three, 1.62 V |
 | Ramp-phase current against a later restart | 2% | 0 | 0 | all three, 1.62 V |
-| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.019 mV | all three |
+| SCM middle-node difference over 1.62 V to 1.98 V | 0.3 mV | 0.017 mV | 0.020 mV to 0.021 mV | all three |
 | SBS cascode drain-source voltage | 150 mV or more | 287 mV to 768 mV | 287 mV to 768 mV | all three |
 | Card UTE of the SCM bins (magnitude) | 1.6 to 2.4 | 1.86 and 1.81 | 1.86 and 1.81 | all three |
-| Sink current in standby, mean over the last 2 us of 20 us | 1 nA | 0.017 nA to 0.022 nA | 0.017 nA to 0.022 nA | all three |
-| Wake, every sink back within 1%, after 0.5 us, 2 us and 20 us of standby | 1 us | 0.22 us to 0.35 us | 0.22 us to 0.35 us | all three |
-| Wake, peak sink current over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.007 | all three |
+| Sink current in standby, mean over the last 2 us of 20 us | 1 nA | 0.017 nA to 0.022 nA | 0.020 nA to 0.026 nA | all three |
+| Wake, every sink back within 1%, after 0.5 us, 2 us and 20 us of standby | 1 us | 0.22 us to 0.35 us | 0.10 us to 0.35 us | all three |
+| Wake, peak sink current over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.010 | all three |
 | Supply current of the IP in standby | printed | 16.7 uA to 17.5 uA | 16.7 uA to 17.5 uA | all three |
-| Sink current after a start with STBY high, mean over the 10 us before the wake | 1 nA | 0.008 nA to 0.013 nA | 0.008 nA to 0.013 nA | all three |
-| Peak sink current during a start with STBY high | printed | 0.30 nA to 0.67 nA | 0.29 nA to 0.66 nA | all three |
-| Wake after a start with STBY high, every sink back within 1% | 1 us | 0.056 us to 0.20 us | 0.056 us to 0.21 us | all three |
-| Wake after a start with STBY high, peak over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.007 | all three |
-| Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.020% to 0.056% | 0.015% to 0.048% | all three |
-| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 0.20% to 0.56% | 0.64% to 1.01% | all three |
+| Sink current after a start with STBY high, mean over the 10 us before the wake | 1 nA | 0.008 nA to 0.013 nA | 0.009 nA to 0.014 nA | all three |
+| Peak sink current during a start with STBY high | printed | 0.30 nA to 0.67 nA | 0.46 nA to 0.59 nA | all three |
+| Wake after a start with STBY high, every sink back within 1% | 1 us | 0.056 us to 0.20 us | 0.066 us to 0.18 us | all three |
+| Wake after a start with STBY high, peak over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.010 | all three |
+| Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.020% to 0.056% | 0.020% to 0.057% | all three |
+| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 0.20% to 0.56% | 0.86% to 1.26% | all three |
 
-Mismatch spreads the untrimmed current by about 2.7% sigma, and process by
-0.981 uA to 1.008 uA. Over the 60 samples of the extracted core the untrimmed
-current lay between 0.925 uA and 1.043 uA, and the production trim returned
+Mismatch spreads the untrimmed current by about 2.5% sigma, and process by
+0.981 uA to 1.008 uA. Over the 60 samples of the extracted leaves the untrimmed
+current lay between 0.927 uA and 1.042 uA, and the production trim returned
 codes 14 to 19, out of the 0 to 31 range. The extracted netlists hold the
 dummies and another device order, so the fixed-seed draws fall on other
 devices, and a sigma from 20 samples is itself uncertain by about 16%. The
@@ -103,40 +104,49 @@ the datasheet.
 |---|---|---|---|
 | SINK0 noise density at 1 kHz | 5.29 pA/rtHz | 5.62 pA/rtHz | 4.93 pA/rtHz |
 | SINK0 noise density at 100 kHz | 2.02 pA/rtHz | 2.14 pA/rtHz | 1.97 pA/rtHz |
-| SINK0 noise, 1 kHz to 1 MHz | 1.318 nA (0.132%) | 1.324 nA (0.132%) | 1.315 nA (0.131%) |
+| SINK0 noise, 1 kHz to 1 MHz | 1.315 nA (0.131%) | 1.320 nA (0.132%) | 1.311 nA (0.131%) |
 | Row noise density at 1 kHz | 5.08 pA/rtHz | 5.33 pA/rtHz | 4.73 pA/rtHz |
 | Row noise density at 100 kHz | 1.67 pA/rtHz | 1.62 pA/rtHz | 1.65 pA/rtHz |
-| Row noise, 1 kHz to 1 MHz | 0.878 nA (0.0878%) | 0.841 nA (0.0841%) | 0.871 nA (0.0871%) |
-| Supply rejection at 1 kHz | 44.3 dB | 42.1 dB | 45.5 dB |
-| Supply rejection at 100 kHz | 10.5 dB | 10.6 dB | 10.6 dB |
-| Supply rejection at 1 MHz | 12.3 dB | 15.7 dB | 11.8 dB |
-| Least supply rejection, 1 kHz to 1 MHz | 8.49 dB | 9.43 dB | 8.50 dB |
-| SINK0 output resistance and capacitance at 0.4 V | 763 Mohm, 43.4 fF | 993 Mohm, 39.3 fF | 333 Mohm, 74.2 fF |
-| SINK0 output resistance and capacitance at 1.5 V | 2459 Mohm, 7.14 fF | 2483 Mohm, 8.21 fF | 2614 Mohm, 6.48 fF |
-| Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0014 pA, 9.96 pA | 0.0055 pA, 8.51 pA | 0.0012 pA, 12.01 pA |
+| Row noise, 1 kHz to 1 MHz | 0.874 nA (0.0874%) | 0.838 nA (0.0838%) | 0.867 nA (0.0867%) |
+| Supply rejection at 1 kHz | 43.5 dB | 41.5 dB | 44.5 dB |
+| Supply rejection at 100 kHz | 8.87 dB | 9.12 dB | 8.96 dB |
+| Supply rejection at 1 MHz | 11.7 dB | 15.2 dB | 11.1 dB |
+| Least supply rejection, 1 kHz to 1 MHz | 6.86 dB | 7.90 dB | 6.91 dB |
+| SINK0 output resistance and capacitance at 0.4 V | 763 Mohm, 45.3 fF | 993 Mohm, 41.2 fF | 333 Mohm, 76.1 fF |
+| SINK0 output resistance and capacitance at 1.5 V | 2459 Mohm, 8.96 fF | 2483 Mohm, 10.0 fF | 2614 Mohm, 8.29 fF |
+| Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0015 pA, 9.96 pA | 0.0034 pA, 8.51 pA | 0.0012 pA, 12.01 pA |
 | Sink leakage with STBY high, SINK pins at 1.5 V, 0 C and 85 C | 0.0017 pA, 3.97 pA | 0.0017 pA, 3.96 pA | 0.0017 pA, 3.99 pA |
 
 The supply rejection is poor at 100 kHz and above. The filters' gate line VRG
 follows VDD through three long pfets into 1.7 pF, a corner near 40 kHz, and
 couples into the sink gates through the filters, and VCP lags VDD. The
-schematic run reads 15.1 dB at 100 kHz and 12.7 dB at its least (tt), so the drawn trim cell costs about 4 dB, which it couples from VDD into
-VGN through its pfet junctions and wires. At 0 C the leakage lies within a few
+schematic run reads 15.1 dB at 100 kHz and 12.7 dB at its least (tt). With
+only `dentil_scm` and `dentil_trim` drawn the least read 9.26 dB (tt, `signoff
+sim` of the `psrr` bench on commit 7b21bc8 with the other layout keys taken
+out), and the drawn mirror takes it to 6.95 dB, while the drawn start-up and
+bank each move it by less than 0.1 dB. At 0 C the leakage lies within a few
 femtoamperes of the floor of about 2 fA that the bench's gmin of 1e-15 S
 leaves.
 
-Each drawn cell has a configuration of its own, `signoff/dentil_scm.toml` and
-`signoff/dentil_trim.toml`, in which signoff checks the layout against the
-kit's KLayout deck and Magic's full rules, matches it to its schematic, and
-simulates one row on the extracted cell with the other leaves as schematics.
-Both end `SIGNOFF PASS` in the same CI run. Each cell was also run once on
-commit b88d615 in a scratch copy of its configuration with `parasitics = "rc"`
-(wire resistance), `signoff run SCRATCH --only spec -j 2`: `dentil_scm` gave
-0.981 uA to 1.025 uA and `dentil_trim` 0.0022% to 0.0062%, both inside their limits.
+Each drawn leaf has a configuration of its own (`signoff/dentil_scm.toml`,
+`dentil_mirror.toml`, `dentil_startup.toml`, `dentil_trim.toml` and
+`dentil_bank.toml`), in which signoff checks the layout against the kit's
+KLayout deck and Magic's full rules, matches it to its schematic, and simulates
+one row on the extracted leaf with the other leaves as schematics. The macro's
+configuration, `signoff/dentil_macro.toml`, does the same for the whole IP,
+extracted flat with its routes, and checks its LEF. All six end `SIGNOFF PASS`
+in the same CI run. Each cell was also run once in a scratch copy of its
+configuration with `parasitics = "rc"` (wire resistance), and every row held
+there (figures and commits under Layout in the datasheet).
 
-| Cell | Area | Wiring capacitance | Row | Limit | Extracted, over the three corners |
-|---|---|---|---|---|---|
-| `dentil_scm` | 5050 um2 (102.2 um x 49.4 um) | 439 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.985 uA to 1.028 uA |
-| `dentil_trim` | 37556 um2 (271.6 um x 138.2 um) | 3761 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.00005% to 0.0104% |
+| Cell | Wiring capacitance | Row | Limit | Extracted, over the three corners |
+|---|---|---|---|---|
+| `dentil_scm` | 440 fF | core current after a ramp | 0.97 uA to 1.04 uA | 0.985 uA to 1.028 uA |
+| `dentil_mirror` | 1366 fF | largest difference of the branch currents from the reference branch | 0.05% | 0.0008% to 0.0020% |
+| `dentil_startup` | 183 fF | time after a ramp until I_C stays within 2% of a core started by switches | 12 us to 21.5 us | 13.3 us to 19.3 us |
+| `dentil_trim` | 3762 fF | gain at codes 0 and 31 against the trim table | 0.05% | 0.00005% to 0.0104% |
+| `dentil_bank` | 554 fF | spread of the eight sinks, every column at one level | 0.05% | 0% |
+| `dentil` (macro) | 6789 fF | worst sink error at code 16 (tt) and spread over column levels | 5% and 2% | 0.53% and 0.011% to 0.021% |
 
 The crossings of process, supply and temperature outside the three corners
 (sf, fs, tt and the swapped ff and ss) are run by `make crossings` and recorded
@@ -194,7 +204,7 @@ iverilog -g2012 -grelative-include -o sim.vvp PATH/model/dentil.sv top.sv
 ```
 
 The `model` bench (`benches/model.tcl`) measures the coefficients on the
-extracted core at the corner's process and temperature. The temperature law
+netlist of its run at the corner's process and temperature. The temperature law
 comes from the untrimmed sinks at 0 C, 27 C and 85 C and the supply slope from
 1.62 V and 1.98 V at 27 C. VDD_OFF and VDD_ON are where the mean sink crosses
 half its settled value in a supply sweep from 1.4 V to 0.6 V and back at
@@ -212,8 +222,8 @@ applies them and not its interpolation.
 
 The coefficients below are those of `tclsh model/make_corners.tcl 3` (`make
 model-params`) on commit b9655be, which runs `signoff sim signoff/dentil.toml
-model --corner CORNER --samples 0 -j 1` at each corner on the extracted core and
-wrote the `model/dentil_corners.svh` of commit adaf01d. The parameters
+model --corner CORNER --samples 0 -j 1` at each corner with `dentil_scm` and
+`dentil_trim` extracted and the other leaves schematic, and wrote the `model/dentil_corners.svh` of commit adaf01d. The parameters
 themselves are in A, s, V and 1/V. The model's three rows, from the CI run,
 are under Results.
 
@@ -329,10 +339,12 @@ alone would have slowed a code change past 5 us.
 
 ## Layout
 
-`dentil_scm` and `dentil_trim` hold the devices whose matching sets the current,
-and each is drawn by one Magic Tcl script in `layout/` from the kit's device
-generators. `make layout` writes their GDS into `build/layout/`; no GDS is
-committed.
+Every leaf is drawn by one Magic Tcl script in `layout/` from the kit's device
+generators, and `layout/dentil.tcl` places the five leaves into the top cell
+`dentil` and wires them. `make layout` writes the GDS of each cell and the
+macro's LEF into `build/layout/`; no GDS is committed. Every cell has a
+substrate ring on VSS and taps within every row, and every port is labelled on
+metal in its top cell. The leaves keep metal 4 free for the top cell's routes.
 
 In `dentil_scm` the 27 units of W 8 L 3 (M3, M4, the SBS pair and its
 cascodes) fill three rows in common centroid about one centre, with the two SBS
@@ -348,12 +360,56 @@ copies have their centroid there (bit 0, a single unit, sits in the centre
 column 44.6 um from it). The five master cells sit centred below, with a dummy
 at each end, and VGN is taken at their gates. The VDD pin is at the centre and
 the VSS pin at the middle of its rail, and the rails are strapped at both ends.
-Both cells have a substrate ring on VSS and taps within every row, and every
-port is labelled on metal in the top cell.
+
+In `dentil_mirror` the 80 PMOS units of W 4 L 5 stand in two rows of 22
+columns, each column a mirror unit under its own cascode and each row ended by a
+dummy column at both sides. Each row reads the same from either end and holds
+four columns of each branch (reference, MI feed, WI feed, SBS diode feed and
+SBS cascode feed), so every branch has its centroid at the centre of the array.
+The VCP diode and the NMOS copy of I_C sit below. In `dentil_bank` the eight
+sinks stand in one row at a 21 um pitch between two dummies, all in the same
+orientation, with the cascodes in a row above and each sink's source switch,
+ties and gate filter in its own column. No metal but the devices' own source
+and drain stripes crosses a sink or cascode gate. The sources return to a VSS rail of metal 2 and metal 3, 2.6 um wide and
+joined at both ends, and SINK0 to SINK7 leave in order on metal 3 at the top
+edge. The hold replica, the capacitors and the standby drivers sit to the right
+of the row. `dentil_startup` needs no matching. Its pull-up stack is folded
+beside the pfet row, and the injectors sit at the far end from STU.
+
+The macro stacks the bank on top, with the sink pins on its top edge where the
+columns arrive, the trim cell below it, and the start-up, mirror and SCM cells
+in a row at the bottom. Three channels between the rows carry metal-3 tracks,
+and metal-4 lines run up and down over the leaves. Each route is one line
+placed in the script, with at most one jog, from pin positions that the script
+reads from each leaf. VSS runs on 3 um rails in all three channels, joined at
+both sides of the macro by 3 um metal-4 straps, and VDD on rails in the upper
+two channels with straps of their own. VDD, VSS, EN, STBY and TRIM0 to TRIM4
+are pins on metal 4 at the bottom edge.
+
+| Cell | Size | Area |
+|---|---|---|
+| `dentil_scm` | 102.2 um x 49.4 um | 5050 um2 |
+| `dentil_mirror` | 166.7 um x 51.7 um | 8608 um2 |
+| `dentil_startup` | 46.5 um x 34.6 um | 1607 um2 |
+| `dentil_trim` | 271.6 um x 138.2 um | 37556 um2 |
+| `dentil_bank` | 318.1 um x 51.6 um | 16396 um2 |
+| `dentil` (macro) | 348.2 um x 276.5 um | 96265 um2 |
+
+The areas are those that signoff prints in the CI run named under Results.
+The leaves fill 69217 um2 of the macro, and the rest is channels, straps and
+the space to the right of the trim cell.
+
+![dentil](doc/dentil.png)
 
 ![dentil_scm](doc/dentil_scm.png)
 
 ![dentil_trim](doc/dentil_trim.png)
+
+![dentil_mirror](doc/dentil_mirror.png)
+
+![dentil_bank](doc/dentil_bank.png)
+
+![dentil_startup](doc/dentil_startup.png)
 
 The pictures are drawn from the GDS by `doc/layout_png.py` (`make layout-png`).
 
@@ -378,24 +434,25 @@ is listed in `signoff/pending`.
 
 ```
 make               # the whole IP at tt, 1.8 V, 27 C; prints the eight sink currents
-make layout        # the two drawn cells, as GDS in build/layout/
+make layout        # every leaf and the macro, as GDS in build/layout/, with the macro's LEF
 make test          # layouts, Tcl tests, then signoff run on every configuration in signoff/
 make crossings     # the crossing corners, outside CI (doc/crossings.rst)
 make table         # trim/table.tcl from the whole IP at tt, then the model's gains
 make model-params  # model/dentil_corners.svh from the model bench at tt, ss and ff
-make layout-png    # doc/dentil_scm.png and doc/dentil_trim.png, with the klayout Python module
+make layout-png    # a picture of every cell in doc/, with the klayout Python module
 make plots         # the datasheet's plots in doc/, from bench runs at the three corners
 ```
 
 `.ci/run` installs the Debian packages it uses, runs `make` as a new user
-would, and then `make test`. On a clean clone of commit 7fca80f with an empty
-HOME and the machine to itself it took 24 min 30 s on eight cores, and all
-three configurations ended `SIGNOFF PASS`. The rows compared with the run of
-commit 1be8a86 quoted above (standby, code and row changes, supply rejection,
-start-up, mismatch and the model) gave the same figures. That run took
-30 min 13 s, because the crossings, the schematic column and the plots shared
-the machine for its first 22 minutes. The two-core time was not measured for
-the present benches. `make test` prints `signoff/pending`, the list of what is
+would, and then `make test`. On the clean clone of commit 7b21bc8 quoted above,
+with an empty HOME, it took 22 min 0 s on eight cores, and all seven
+configurations ended `SIGNOFF PASS`. The machine ran nothing else of weight
+then, apart from four `psrr` runs on one core for about a minute. On two cores,
+a clean clone of commit 8bbd29a (with `dentil_scm` and `dentil_trim` the only
+drawn leaves) took 41 min 22 s under `taskset -c 6,7`. The present commit was
+not timed on two cores. Its `signoff run signoff/dentil.toml`, the longest
+part, took 24 min 41 s on four cores (`taskset -c 4-7`, `-j 4`, commit
+1123b9d, the same circuits without the macro). `make test` prints `signoff/pending`, the list of what is
 not built or not met yet. It now holds only the crossing miss, which `make
 crossings` reports as `SIGNOFF OPEN` and which CI does not run.
 
@@ -404,10 +461,10 @@ crossings` reports as `SIGNOFF OPEN` and which CI does not run.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
-| `layout/` | Magic Tcl scripts of the drawn cells `dentil_scm` and `dentil_trim` |
-| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, `standby`, and `scm_core` and `trim_block` for the drawn cells), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`, `noise`, `psrr`, `output`, `leakage`, and `codes` for the trim plot) and the model's sweep in Icarus |
+| `layout/` | one Magic Tcl script for each leaf, and `dentil.tcl`, which places and wires them into the macro |
+| `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, `standby`, and `scm_core`, `mirror_block`, `startup_block`, `trim_block` and `bank_block` for the drawn leaves), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`, `noise`, `psrr`, `output`, `leakage`, and `codes` for the trim plot) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
 | `model/` | the real-number model, its trim gains and coefficient sets with their generators, and its testbench |
-| `signoff/` | the locked limits, the configurations of the IP and of each drawn cell, the pending list, and under `crossings/` the runs outside CI |
+| `signoff/` | the locked limits, the configurations of the IP, of each drawn leaf and of the macro, the pending list, and under `crossings/` the runs outside CI |
 | `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output; `faults/` holds the planted faults |
 | `doc/` | datasheet, design review, design failures, crossings, plots and layout pictures with their scripts |
