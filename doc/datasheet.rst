@@ -312,11 +312,10 @@ The figures in the tables below name the run that made them, by key:
        schematic
    * - MOD
      - ``tclsh model/make_corners.tcl 3`` (``make model-params``) on commit
-       b9655be, which runs ``signoff sim signoff/dentil.toml model --corner
+       24581f8, which runs ``signoff sim signoff/dentil.toml model --corner
        CORNER --samples 0 -j 1`` at each corner and wrote the
-       ``model/dentil_corners.svh`` of commit adaf01d
-     - the model, against ``dentil_scm`` and ``dentil_trim`` extracted and
-       the other leaves schematic
+       ``model/dentil_corners.svh`` of commit 5a2da4a
+     - the model, against the extracted leaves
 
 Commits b9655be to 7b21bc8 have the same circuits. Between them the
 mirror, start-up, bank and macro were drawn, the wire estimates of the
@@ -1307,45 +1306,45 @@ are read from the ``model/dentil_corners.svh`` that this run wrote.
      - 0.265
      - 0.216
    * - SUPPLY_KICK (1/V)
-     - 0.177
-     - 0.182
-     - 0.160
+     - 0.209
+     - 0.215
+     - 0.189
    * - T_KICK (us)
      - 2.46
-     - 2.65
+     - 2.63
      - 2.44
    * - I_OFF (nA)
-     - 0.79
-     - 0.47
-     - 0.91
+     - 0.84
+     - 0.50
+     - 0.94
    * - I_STANDBY (nA)
-     - 0.030
-     - 0.030
-     - 0.037
+     - 0.038
+     - 0.038
+     - 0.045
    * - VDD_OFF (V)
      - 1.038
-     - 1.063
+     - 1.062
      - 0.970
    * - VDD_ON (V)
-     - 1.192
+     - 1.193
      - 1.267
-     - 1.062
+     - 1.063
    * - T_SUPPLY at 1.62 V, 1.8 V, 1.98 V (us)
-     - 21.8, 17.0, 14.5
-     - 24.3, 17.9, 14.9
-     - 19.4, 16.2, 14.3
+     - 22.4, 17.4, 14.9
+     - 25.1, 18.4, 15.3
+     - 19.9, 16.6, 14.8
    * - T_ENABLE at 1.62 V, 1.8 V, 1.98 V (us)
-     - 20.3, 15.1, 12.3
-     - 23.0, 16.3, 12.9
-     - 17.4, 13.8, 11.7
+     - 21.1, 15.6, 12.7
+     - 23.9, 16.9, 13.3
+     - 18.1, 14.3, 12.1
    * - T_WAKE at 1.62 V, 1.8 V, 1.98 V (us)
-     - 0.084, 0.078, 0.080
-     - 0.098, 0.083, 0.085
-     - 0.216, 0.209, 0.206
+     - 0.119, 0.095, 0.077
+     - 0.148, 0.122, 0.112
+     - 0.071, 0.068, 0.170
    * - T_TRIM (us)
      - 0.96
-     - 0.99
-     - 0.97
+     - 1.00
+     - 0.98
 
 The parameters themselves are in A, s, V and 1/V. T_WAKE is measured after
 10 us of standby. After only 0.5 us of standby the ``standby`` bench finds
@@ -1827,7 +1826,7 @@ the extracted macro or the model:
      - the model, against the extracted leaves
      - CI
    * - Model coefficients
-     - the model bench on ``dentil_scm`` and ``dentil_trim`` extracted
+     - the model bench on the extracted leaves
      - MOD
 
 The same rows were also run on the schematic alone (run SCH). The rows that

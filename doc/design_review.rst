@@ -363,7 +363,7 @@ datasheet, unless a row names another run.
        1 mV/us. A fast supply change moves the sinks by SUPPLY_KICK times the
        difference between VDD and VDD low-passed over T_KICK, because the
        transistors move by several percent on the 1 us edges of a dip. VDD_OFF
-       and VDD_ON are 1.038 V and 1.192 V at tt (MOD).
+       and VDD_ON are 1.038 V and 1.193 V at tt (MOD).
      - project row ``model_dip`` (2%), a dip from 1.8 V to 1.5 V for 20 us
        with 1 us edges, every sink outside the first microsecond after each
        edge, every corner: 1.01% (tt), 1.26% (ss), 0.86% (ff) (CI); the
@@ -395,7 +395,7 @@ datasheet, unless a row names another run.
      - After a code change while running, the gain moves to the new code to
        first order with the time constant T_TRIM, measured by the ``model``
        bench from a change from code 16 to 24 and back: 0.96 us (tt),
-       0.99 us (ss), 0.97 us (ff) (MOD). A code set while the core is off
+       1.00 us (ss), 0.98 us (ff) (MOD). A code set while the core is off
        applies at once.
      - the testbench ``model/dentil_tb.sv`` (settling up and down, a change
        during another), and test fault-4 in ``tests/model.test`` (a code

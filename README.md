@@ -221,9 +221,9 @@ supplies where `model_timing` compares them, so that row checks how the model
 applies them and not its interpolation.
 
 The coefficients below are those of `tclsh model/make_corners.tcl 3` (`make
-model-params`) on commit b9655be, which runs `signoff sim signoff/dentil.toml
-model --corner CORNER --samples 0 -j 1` at each corner with `dentil_scm` and
-`dentil_trim` extracted and the other leaves schematic, and wrote the `model/dentil_corners.svh` of commit adaf01d. The parameters
+model-params`) on commit 24581f8, which runs `signoff sim signoff/dentil.toml
+model --corner CORNER --samples 0 -j 1` at each corner with every leaf
+extracted, and wrote the `model/dentil_corners.svh` of commit 5a2da4a. The parameters
 themselves are in A, s, V and 1/V. The model's three rows, from the CI run,
 are under Results.
 
@@ -233,16 +233,16 @@ are under Results.
 | TEMP_EXPONENT | 0.0210 | 0.0243 | 0.0165 |
 | TEMP_CURVATURE | 0.458 | 0.457 | 0.460 |
 | SUPPLY_SLOPE | 0.248%/V | 0.265%/V | 0.216%/V |
-| SUPPLY_KICK | 0.177 /V | 0.182 /V | 0.160 /V |
-| T_KICK | 2.46 us | 2.65 us | 2.44 us |
-| I_OFF | 0.79 nA | 0.47 nA | 0.91 nA |
-| I_STANDBY | 0.030 nA | 0.030 nA | 0.037 nA |
-| VDD_OFF | 1.038 V | 1.063 V | 0.970 V |
-| VDD_ON | 1.192 V | 1.267 V | 1.062 V |
-| T_SUPPLY at 1.62 V, 1.8 V, 1.98 V | 21.8, 17.0, 14.5 us | 24.3, 17.9, 14.9 us | 19.4, 16.2, 14.3 us |
-| T_ENABLE at 1.62 V, 1.8 V, 1.98 V | 20.3, 15.1, 12.3 us | 23.0, 16.3, 12.9 us | 17.4, 13.8, 11.7 us |
-| T_WAKE at 1.62 V, 1.8 V, 1.98 V | 0.084, 0.078, 0.080 us | 0.098, 0.083, 0.085 us | 0.216, 0.209, 0.206 us |
-| T_TRIM | 0.96 us | 0.99 us | 0.97 us |
+| SUPPLY_KICK | 0.209 /V | 0.215 /V | 0.189 /V |
+| T_KICK | 2.46 us | 2.63 us | 2.44 us |
+| I_OFF | 0.84 nA | 0.50 nA | 0.94 nA |
+| I_STANDBY | 0.038 nA | 0.038 nA | 0.045 nA |
+| VDD_OFF | 1.038 V | 1.062 V | 0.970 V |
+| VDD_ON | 1.193 V | 1.267 V | 1.063 V |
+| T_SUPPLY at 1.62 V, 1.8 V, 1.98 V | 22.4, 17.4, 14.9 us | 25.1, 18.4, 15.3 us | 19.9, 16.6, 14.8 us |
+| T_ENABLE at 1.62 V, 1.8 V, 1.98 V | 21.1, 15.6, 12.7 us | 23.9, 16.9, 13.3 us | 18.1, 14.3, 12.1 us |
+| T_WAKE at 1.62 V, 1.8 V, 1.98 V | 0.119, 0.095, 0.077 us | 0.148, 0.122, 0.112 us | 0.071, 0.068, 0.170 us |
+| T_TRIM | 0.96 us | 1.00 us | 0.98 us |
 
 T_WAKE is measured after 10 us of standby. After only 0.5 us of standby the
 `standby` bench finds wakes of up to 0.35 us (CI run, ff).
