@@ -25,6 +25,10 @@ layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/dentil.gds
 # the top cell reads the leaves' GDS and writes its LEF beside its own
 build/layout/dentil.gds: $(LAYOUTS:%=build/layout/%.gds)
 
+# scripts that take their painting helpers from layout/paint.tcl
+PAINTED := dentil_mirror dentil_startup dentil_bank dentil
+$(PAINTED:%=build/layout/%.gds): layout/paint.tcl
+
 build/layout/%.gds: layout/%.tcl ip/%.spice
 	@mkdir -p build/layout
 	rm -f $@

@@ -28,19 +28,7 @@ set channel_tracks {
 set right_columns {VDD 1.0 VSS 1.0 GMI 0.4 VGN 0.4 VCN 0.4 EN 0.4}
 set left_columns {VGP 0.4 VCP 0.4}
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc vertical {x y1 y2 width} {
     set half [expr {$width / 2.0}]

@@ -48,19 +48,7 @@ set vcn_gate -20.775
 set line_cap_y -21.8
 set vss_low -26.0
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc vertical {x y1 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
@@ -70,11 +58,6 @@ proc vertical {x y1 y2 {width 0.23}} {
 proc horizontal {layer y x1 x2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc centred_box {x y width height} {
-    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
-        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
 }
 
 proc via {x y {width 0.26} {height 0.26}} {
@@ -90,13 +73,6 @@ proc via2 {x y {width 0.4} {height 0.4}} {
 proc mcon {x y {width 0.17}} {
     centred_box $x $y $width 0.17
     sky130::mcon_draw
-}
-
-# kind n ties the well and p the substrate, in local interconnect
-proc tap {kind x1 x2 y} {
-    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 proc column_tap {x y1 y2} {

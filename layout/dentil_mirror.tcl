@@ -49,19 +49,7 @@ set buses {VDD 2.0 VGP 0.4 VCP 0.4 PR 0.4 PMI 0.4 PWI 0.4 PSB 0.4 PCS 0.4 \
     GMI 0.4 GWI 0.4 GSB 0.4 VCS 0.4}
 set ports {VDD VSS VGP VCP GMI GWI GSB VCS}
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc vertical {x y1 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
@@ -73,11 +61,6 @@ proc horizontal {layer y x1 x2 {width 0.36}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc centred_box {x y width height} {
-    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
-        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
-}
-
 proc via {x y {width 0.26} {height 0.26}} {
     centred_box $x $y $width $height
     sky130::via1_draw
@@ -86,13 +69,6 @@ proc via {x y {width 0.26} {height 0.26}} {
 proc mcon {x y {width 0.17}} {
     centred_box $x $y $width 0.17
     sky130::mcon_draw
-}
-
-# kind n ties the well, p the substrate; the tap stays in local interconnect
-proc tap {kind x1 x2 y} {
-    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # metal 1 and metal 2 rail over a tap, joined to the tap between tap_left and tap_right

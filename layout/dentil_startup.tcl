@@ -68,19 +68,7 @@ array set gate_offset {nfet 0.275 pfet 0.32}
 # side only puts the channel this far off the origin
 array set contact_shift {nfet 0.155 pfet 0.18}
 
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc um {value} {
-    return [format %.3fum [grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc vertical {x y1 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
@@ -92,11 +80,6 @@ proc horizontal {layer y x1 x2 {width 0.3}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc centred_box {x y width height} {
-    box values [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
-        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
-}
-
 proc via {x y} {
     centred_box $x $y 0.26 0.26
     sky130::via1_draw
@@ -105,13 +88,6 @@ proc via {x y} {
 proc mcon {x y} {
     centred_box $x $y 0.17 0.17
     sky130::mcon_draw
-}
-
-# kind n ties the well, p the substrate, in local interconnect
-proc tap {kind x1 x2 y} {
-    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
-    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
 # each size and gate side is drawn once into a cell of its own
