@@ -461,7 +461,7 @@ crossings` reports as `SIGNOFF OPEN` and which CI does not run.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `dentil_scm`, `dentil_mirror`, `dentil_startup`, `dentil_trim`, `dentil_bank`, and the levels `dentil_core` and `dentil` |
-| `layout/` | one Magic Tcl script for each leaf, and `dentil.tcl`, which places and wires them into the macro |
+| `layout/` | one Magic Tcl script for each leaf, `dentil.tcl`, which places and wires them into the macro, and `paint.tcl`, the painting helpers that four of the scripts source |
 | `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, `standby`, and `scm_core`, `mirror_block`, `startup_block`, `trim_block` and `bank_block` for the drawn leaves), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`, `noise`, `psrr`, `output`, `leakage`, and `codes` for the trim plot) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
 | `model/` | the real-number model, its trim gains and coefficient sets with their generators, and its testbench |
