@@ -468,3 +468,17 @@ copy of ``signoff/dentil_bank.toml`` with ``parasitics = "rc"`` the eight sinks
 spread by 0.019% to 0.022% in a bowl, the end sinks highest, because their
 sources sit nearest the feeds. The rail is now 2.6 um wide, and the same run
 gives 0.0116% to 0.0135%. With capacitance only the spread is 0%.
+
+Macro refused by DRC and LVS
+----------------------------
+The first builds of the macro ``dentil`` failed its own configuration four
+times. The metal-3 pads added to the trim cell's pins were 0.4 um square, under
+the 0.24 um2 minimum area of metal 3, and are now 0.4 um by 0.7 um. The via-3
+arrays at the ends of routes were painted as bare cuts, which failed the
+metal-4 enclosure rule, and every array now paints metal 3 and metal 4 0.07 um
+around itself. The channel tracks were drawn before the STBY column had added
+its reach, so STBY kept only a stub of metal 3, and the tracks are now drawn
+last. LVS refused the top-level schematic because ``ip/dentil.spice`` still
+held the 15 fF wire estimates on VGP and VCP, ideal capacitors that no layout
+can match. They were removed, since the macro's extraction now carries those
+routes.
