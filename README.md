@@ -468,6 +468,6 @@ crossings` reports as `SIGNOFF OPEN` and which CI does not run.
 | `benches/` | ngspice decks (`function`, `line`, `compliance`, `startup`, `trim_step`, `column_step`, `standby`, and `scm_core`, `mirror_block`, `startup_block`, `trim_block` and `bank_block` for the drawn leaves), Tcl command benches (`trim`, `drift`, `loop`, `acm`, `model`, `noise`, `psrr`, `output`, `leakage`, and `codes` for the trim plot) and the model's sweep in Icarus |
 | `trim/` | the trim procedure, its table and the table's generator |
 | `model/` | the real-number model, its trim gains and coefficient sets with their generators, and its testbench |
-| `signoff/` | the locked limits, the configurations of the IP, of each drawn leaf and of the macro, the pending list, and under `crossings/` the runs outside CI |
+| `signoff/` | the locked limits, the configurations of the IP, of each drawn leaf and of the macro (whose three corners they include from `include/drawn.toml`), the pending list, and under `crossings/` the runs outside CI |
 | `tests/` | tcltest tests of the trim procedure and of every Tcl helper that reads ngspice output; `faults/` holds the planted faults |
 | `doc/` | datasheet, design review, design failures, crossings, plots and layout pictures with their scripts |
