@@ -450,7 +450,9 @@ configurations ended `SIGNOFF PASS`. The machine ran nothing else of weight
 then, apart from four `psrr` runs on one core for about a minute. A clean clone
 of commit 223b37c, whose layouts write the same GDS and whose model
 coefficient sets were regenerated, took 27 min 32 s with the machine to itself
-and gave the same figures in every configuration. On two cores,
+and gave the same figures in every configuration, and so did a clean clone of
+commit adedf76, whose drawn-cell configurations include their corners from one
+file, in 26 min 9 s. On two cores,
 a clean clone of commit 8bbd29a (with `dentil_scm` and `dentil_trim` the only
 drawn leaves) took 41 min 22 s under `taskset -c 6,7`. The present commit was
 not timed on two cores. Its `signoff run signoff/dentil.toml`, the longest
