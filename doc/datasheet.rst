@@ -678,7 +678,7 @@ row is marked so.
      - %
      - 2 (project)
      - all three
-     - model against the extracted IP, CI
+     - model against the extracted leaves, CI
 
 The specification sets the compliance row at ss and 0 C only, and the supply
 current at tt only. The ss and ff figures of the supply current, the sink
@@ -789,6 +789,10 @@ the sinks on their column loads except where a pin is held.
      - 8.96
      - 10.0
      - 8.29
+
+The supply rejection is that of the extracted leaves joined by the schematic
+levels. The drawn macro's own routes lower it, so these figures overstate the
+rejection of the delivered macro.
 
 The noise is that of SINK0, sensed through a noiseless current-controlled
 source. The ``.noise`` run takes its operating point from a transient start,
@@ -1275,8 +1279,10 @@ fitting points, at the code that the trim procedure returns (2%).
 row checks how the model applies them, and not its interpolation between them.
 ``model_dip`` compares every transistor sink with the model while the supply
 dips from 1.8 V to 1.5 V for 20 us with 1 us edges, leaving out the first
-microsecond after each edge (2%). The figures of the three rows are in the
-electrical characteristics (run CI).
+microsecond after each edge (2%). Against the drawn macro, extracted flat with
+its routes, the sinks keep falling for about 1 us after a falling edge, and the
+model misses this row's 2% at tt and ss. The figures of the three rows are in
+the electrical characteristics (run CI).
 
 The coefficients below are those of run MOD. TEMP_EXPONENT and TEMP_CURVATURE
 are read from the ``model/dentil_corners.svh`` that this run wrote.
@@ -1612,11 +1618,13 @@ The IP is delivered as the macro ``dentil`` with its LEF view
 (``build/layout/dentil.lef``, written by ``make layout``), 348.2 um by
 276.5 um. SINK0 to SINK7 leave in order on metal 3 at the top edge, 21 um
 apart, where the column lines arrive. VDD, VSS, EN, STBY and TRIM0 to TRIM4 are
-metal-4 pins on the bottom edge. The macro uses metal 1 to metal 4, and metal 5
-is free above it. The VSS pin is a 3 um by 1.2 um piece of the left VSS strap,
-so a wide ground should be joined along that strap. A sensor whose column pitch
-is wider than 21 um must fan the column lines out above the macro, and that
-wire adds to the column load, which the benches hold at 2 pF.
+metal-4 pins on the bottom edge. The LEF gives no pin a USE or DIRECTION, so
+VDD and VSS read as signal pins and must be joined to the supply nets by name.
+The macro uses metal 1 to metal 4, and metal 5 is free above it. The VSS pin
+is a 3 um by 1.2 um piece of the left VSS strap, so a wide ground should be
+joined along that strap. A sensor whose column pitch is wider than 21 um must
+fan the column lines out above the macro, and that wire adds to the column
+load, which the benches hold at 2 pF.
 
 VGN and VCN run inside the macro from the trim cell past all eight sinks and
 set the current of all columns at once, so column and clock lines should not be

@@ -83,7 +83,7 @@ pin, through a 0 V source between the pin and its column.
 | Wake after a start with STBY high, every sink back within 1% | 1 us | 0.056 us to 0.20 us | 0.066 us to 0.18 us | all three |
 | Wake after a start with STBY high, peak over settled | 1.1 | 1.002 to 1.007 | 1.002 to 1.010 | all three |
 | Model delays against transistors (start from the supply and from EN, wake), 1.62 V and 1.98 V | 10% | 0.020% to 0.056% | 0.020% to 0.057% | all three |
-| Model against every transistor sink through a dip from 1.8 V to 1.5 V | 2% | 0.20% to 0.56% | 0.86% to 1.26% | all three |
+| Model against every transistor sink through a dip from 1.8 V to 1.5 V. Against the drawn macro, extracted flat with its routes, the sinks keep falling for about 1 us after a falling edge, and the model misses this row's 2% at tt and ss. | 2% | 0.20% to 0.56% | 0.86% to 1.26% | all three |
 
 Mismatch spreads the untrimmed current by about 2.5% sigma, and process by
 0.981 uA to 1.008 uA. Over the 60 samples of the extracted leaves the untrimmed
@@ -116,6 +116,10 @@ the datasheet.
 | SINK0 output resistance and capacitance at 1.5 V | 2459 Mohm, 8.96 fF | 2483 Mohm, 10.0 fF | 2614 Mohm, 8.29 fF |
 | Sink leakage with EN low, SINK pins at 1.5 V, 0 C and 85 C | 0.0015 pA, 9.96 pA | 0.0034 pA, 8.51 pA | 0.0012 pA, 12.01 pA |
 | Sink leakage with STBY high, SINK pins at 1.5 V, 0 C and 85 C | 0.0017 pA, 3.97 pA | 0.0017 pA, 3.96 pA | 0.0017 pA, 3.99 pA |
+
+The supply rejection is that of the extracted leaves joined by the schematic
+levels. The drawn macro's own routes lower it, so these figures overstate the
+rejection of the delivered macro.
 
 The supply rejection is poor at 100 kHz and above. The filters' gate line VRG
 follows VDD through three long pfets into 1.7 pF, a corner near 40 kHz, and
